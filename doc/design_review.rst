@@ -33,8 +33,9 @@ finding whose cover is still to come says so, and its row stands in ``signoff/pe
      - Serious
      - VCM shield between these nets in the drawn array. Same-side coupling is taken
        from CDum and only cross-side coupling is added back (see R3).
-     - ``residue_gain`` on the schematic now. The array's own row on the extracted
-       layout is still to come (``cdac`` in ``signoff/pending``).
+     - ``cdac_ratio`` on the extracted array (``signoff/cdac.toml``), whose planted
+       fault ``cdac_feedback_trim`` it catches, and ``residue_gain`` with the extracted
+       array.
    * - DR3
      - With VCM-based switching every undecided bit returns its share of a bit's charge
        through its VCM switch. A VCM path sized only for sampling gives CC5 a 1.4 ns loop
@@ -148,5 +149,56 @@ finding whose cover is still to come says so, and its row stands in ``signoff/pe
      - Same-side coupling is subtracted from CDum, cross-side coupling added back. The
        array starts from CDum 16, CFD 20 and Cfb 20 units, which doubles the trim range
        and keeps both ratios.
-     - ``residue_gain`` at every corner. The extracted coupling comes with the drawn
-       array (``cdac`` in ``signoff/pending``).
+     - ``residue_gain`` at every corner on the extracted array, and the array's own row
+       ``cdac_ratio`` in ``signoff/cdac.toml``, which prints the extracted left-to-fine
+       coupling of each side.
+   * - R4
+     - The controller's input bridge and d_cosim each kept ngspice's 1 ns default delay,
+       so every control reached the blocks 2.05 ns after its clock edge, a third of the
+       half period before the next strobe.
+     - Minor
+     - Explicit delays in ``tb/converter_harness.spice``: 100 ps into the controller and
+       400 ps out of it, an estimate of a reset flip-flop and an output buffer of the
+       kit's standard cells until the routed controller gives its clock-to-output.
+     - ``ramp`` at every corner and with mismatch, and ``residue``, which prints the
+       clock-to-control delay it sees.
+   * - R5
+     - The ramp's power summed max(0, P) over VDD, VREF and VCM, so power pushed back
+       into a reference pin was dropped, although its buffer must sink it.
+     - Minor
+     - ``measure/ramp.py`` counts the magnitude of each pin's power.
+     - ``power`` and the tests of ``measure/ramp.py`` with a negative term.
+   * - R6
+     - The ramp's inner levels sit at bin centres, so offsets under half an LSB never
+       show, and no offset was measured on the blocks.
+     - Serious
+     - The comparator's offset is found by a bisection inside one run, and the
+       amplifier's from the loop bench's operating point, each with ten fixed-seed
+       samples.
+     - Own rows ``comparator_offset``, ``comparator_offset_every_sample``, ``ota_offset``
+       and ``ota_tail_margin_mismatch``.
+   * - R7
+     - Top-plate parasitics set the full scale at 1.370 V against 1.684 V planned, so
+       the noise terms weigh 23 % more in LSB, and part of that capacitance is
+       nonlinear.
+     - Serious
+     - Each top-plate node is accounted by block on the extracted array, and the noise
+       budget is redone in LSB (``doc/design_notes.md``).
+     - ``topplate_account`` at every corner and ``cdac_ratio``, which print each
+       node's capacitance. The nonlinear share goes into the model's sampling
+       distortion, still to come.
+   * - R8
+     - The output common mode settled 5.2 to 6.0 mV above VCM in the converter but
+       1.4 mV at the loop bench's operating point.
+     - Minor
+     - The ctrl-side CMFB gates left their channel charge on Cs as reset ended. They now
+       open before the output-side gates, and a dummy pair on ctrl takes back the rest.
+     - Own rows ``cmfb_offset`` (``tb/cmfb_phases.sp``) and ``cmfb_startup``.
+   * - R9
+     - The first conversion after reset left 136 mV of residue, and at ss with bcs
+       passives the CMFB was still 14 mV off in the third conversion.
+     - Minor
+     - The residue bench counts the conversions lost after the supply ramp and after a
+       reset in mid-conversion, and the ramp discards at least that many.
+     - Own rows ``conversions_lost_power_up`` and ``conversions_lost_reset``, and the
+       crossings in ``doc/crossings.md``.

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-SETTLING_CONVERSIONS = 2
+SETTLING_CONVERSIONS = 3
 END_REPEATS = 4
 
 
@@ -70,8 +70,9 @@ def endpoint_errors(levels, codes):
 
 
 def power_mw(power_w):
-    # a reference pin that takes current back delivers no power
-    return 1e3 * sum(max(0.0, value) for value in power_w)
+    # Power pushed back into a reference pin counts like power drawn from it. The
+    # linear buffer that holds the pin must sink it and burns it, so it never offsets VDD.
+    return 1e3 * sum(abs(value) for value in power_w)
 
 
 def main(argv=None):

@@ -1,4 +1,4 @@
-"""Residue gain, settling and CMFB start-up from the residue bench's samples."""
+"""Residue gain, settling, CMFB start-up and conversions lost from the residue bench's samples."""
 
 import argparse
 import os
@@ -7,31 +7,48 @@ from pathlib import Path
 
 import numpy as np
 
-STARTUP_CONVERSIONS = 4
+POWER_UP = [0, 1, 2, 3]
+GAIN = [4, 5, 6, 7]
+INTERRUPTED = 8
+AFTER_RESET = [9, 10, 11, 12]
+FRAMES = 13
 CM_WINDOW_V = 5e-3
+POSITION_TOLERANCE_LSB = 0.25
 
 
 class ResidueError(Exception):
     pass
 
 
-def read_samples(log_text):
-    samples = {}
+def read_log(log_text):
+    samples, codes, lsb = {}, {}, None
     for line in log_text.splitlines():
         words = line.split()
-        if not words or words[0] != "residue_sample":
+        if not words or words[0] not in ("residue_sample", "residue_code", "residue_lsb"):
             continue
         try:
-            if len(words) != 6:
-                raise ValueError
-            samples[int(words[1])] = [float(word) for word in words[2:]]
+            if words[0] == "residue_sample":
+                if len(words) != 6:
+                    raise ValueError
+                samples[int(words[1])] = [float(word) for word in words[2:]]
+            elif words[0] == "residue_code":
+                if len(words) != 4:
+                    raise ValueError
+                codes[int(words[1])] = (int(float(words[2])), float(words[3]))
+            else:
+                if len(words) != 2:
+                    raise ValueError
+                lsb = float(words[1])
         except ValueError:
             raise ResidueError("garbled line in the simulation log: %r" % line)
-    if not samples:
-        raise ResidueError("no residue samples in the log")
-    if sorted(samples) != list(range(len(samples))):
-        raise ResidueError("residue samples are missing")
-    return np.array([samples[k] for k in range(len(samples))])
+    if sorted(samples) != list(range(FRAMES)):
+        raise ResidueError("the log has residue samples for %d of %d conversions" % (len(samples), FRAMES))
+    completed = [k for k in range(FRAMES) if k != INTERRUPTED]
+    if sorted(codes) != completed:
+        raise ResidueError("the log has codes for %d of %d completed conversions" % (len(codes), len(completed)))
+    if lsb is None or lsb <= 0:
+        raise ResidueError("the log has no LSB")
+    return np.array([samples[k] for k in range(FRAMES)]), codes, lsb
 
 
 def slope(x, y):
@@ -42,22 +59,50 @@ def slope(x, y):
 
 
 def startup_conversions(common_mode, window=CM_WINDOW_V):
-    """Conversions from the supply ramp until the output common mode stays within the window."""
+    """Conversions from the start until the output common mode stays within the window."""
     outside = np.nonzero(np.abs(np.asarray(common_mode)) >= window)[0]
     return 0 if len(outside) == 0 else int(outside[-1]) + 1
 
 
-def figures(samples):
-    measured = samples[STARTUP_CONVERSIONS:]
-    if len(measured) < 2:
-        raise ResidueError("fewer than two measured conversions")
-    left, fine, early = measured[:, 0], measured[:, 1], measured[:, 2]
+def input_position(code, last_residue, lsb):
+    """The input in LSB, from the code and the fine node's residue before the last decision.
+
+    CF0 moves the fine node by eight LSB, so the residue r before F0 places the input at
+    code + r / 8 LSB when F0 is 1, and one LSB higher when it is 0.
+    """
+    return code + (1 - (code & 1)) + last_residue / (8.0 * lsb)
+
+
+def conversions_lost(frames, codes, common_mode, lsb, reference):
+    """Conversions from the first of frames until every later one is settled.
+
+    A conversion is settled when its input position is within a quarter LSB of the
+    reference conversion's on the same level and its output common mode is inside the window.
+    """
+    settled_position = input_position(*codes[reference], lsb)
+    lost = 0
+    for count, frame in enumerate(frames, start=1):
+        position = input_position(*codes[frame], lsb)
+        if (abs(position - settled_position) > POSITION_TOLERANCE_LSB
+                or abs(common_mode[frame]) >= CM_WINDOW_V):
+            lost = count
+    return lost
+
+
+def figures(samples, codes, lsb):
+    gain_samples = samples[GAIN]
+    left, fine, early = gain_samples[:, 0], gain_samples[:, 1], gain_samples[:, 2]
     gain = slope(left, fine)
     gain_early = slope(left, early)
+    common_mode = samples[:, 3]
+    reference = AFTER_RESET[-1]
     return {
         "gain": gain,
         "settling_pct": 100.0 * abs(gain - gain_early) / abs(gain),
-        "cmfb_startup_conversions": startup_conversions(samples[:, 3]),
+        "cmfb_startup_conversions": startup_conversions(common_mode[:INTERRUPTED]),
+        "output_cm_mv": 1e3 * np.max(np.abs(common_mode[GAIN])),
+        "conversions_lost_power_up": conversions_lost(POWER_UP, codes, common_mode, lsb, reference),
+        "conversions_lost_reset": conversions_lost(AFTER_RESET, codes, common_mode, lsb, reference),
     }
 
 
@@ -66,17 +111,24 @@ def main(argv=None):
     parser.add_argument("--log", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log"))
     args = parser.parse_args(argv)
     try:
-        samples = read_samples(Path(args.log).read_text())
-        values = figures(samples)
+        samples, codes, lsb = read_log(Path(args.log).read_text())
+        values = figures(samples, codes, lsb)
     except (OSError, ResidueError) as error:
         print("residue: %s" % error, file=sys.stderr)
         return 1
     for k, (left, fine, early, common_mode) in enumerate(samples):
-        print("residue conversion %d  left %+8.3f mV  fine %+8.2f mV  output cm %+6.2f mV"
-              % (k, 1e3 * left, 1e3 * fine, 1e3 * common_mode))
+        if k in codes:
+            position = "code %4d  input %8.3f LSB" % (codes[k][0], input_position(*codes[k], lsb))
+        else:
+            position = "cut short by the reset"
+        print("residue conversion %2d  left %+8.3f mV  fine %+8.2f mV  output cm %+6.2f mV  %s"
+              % (k, 1e3 * left, 1e3 * fine, 1e3 * common_mode, position))
     print("gain = %.4f" % values["gain"])
     print("settling_pct = %.3f" % values["settling_pct"])
     print("cmfb_startup_conversions = %d" % values["cmfb_startup_conversions"])
+    print("output_cm_mv = %.2f" % values["output_cm_mv"])
+    print("conversions_lost_power_up = %d" % values["conversions_lost_power_up"])
+    print("conversions_lost_reset = %d" % values["conversions_lost_reset"])
     return 0
 
 

@@ -81,17 +81,23 @@ xrzn zn fbout_n vss rppd w=1u l=5.5u $ matches rzp
 * settles to zero volts and the output common mode to the level where ctrl balances the steering pair.
 xcsp ctrl fbout_p cap_cmim w=3.4u l=3.4u $ 18 fF, small beside the array load; sets the CMFB crossover near 22 MHz
 xcsn ctrl fbout_n cap_cmim w=3.4u l=3.4u $ matches csp
-xcrp crpb crpt cap_cmim w=10u l=10u $ 150 fF: large beside Cs and the ctrl gates, so each conversion removes most of the error, and the switch charge it must absorb moves the output common mode little
+xcrp crpb crpt cap_cmim w=10u l=10u $ 150 fF: large beside Cs and the ctrl gates, so each conversion removes most of the error; 300 fF let a mid-conversion reset collapse the outputs at slow
 xcrn crnb crnt cap_cmim w=10u l=10u $ matches crp
-* Minimum switches with equal N and P widths, so their charge and clock feedthrough onto ctrl nearly cancel
-xsshpn crpt rst fbout_p vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsshpp crpt rstb fbout_p vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsshnn crnt rst fbout_n vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsshnp crnt rstb fbout_n vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* Minimum transmission gates. At 0.5 V the NMOS halves carry about three times the channel charge
+* of the PMOS halves, and the net charge that the ctrl-side gates leave on ctrl as reset ends would
+* hold the output common mode 4.6 mV high through amplification. The ctrl side therefore opens two
+* gate delays before the output side, while Cr still hangs on the driven output, so the charge splits
+* about evenly, and a dummy pair on ctrl takes back the half that lands there.
+xsshpn crpt rsto fbout_p vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsshpp crpt rstob fbout_p vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsshnn crnt rsto fbout_n vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsshnp crnt rstob fbout_n vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsshpcn crpb rst ctrl vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsshpcp crpb rstb ctrl vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsshncn crnb rst ctrl vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsshncp crnb rstb ctrl vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsdcn ctrl rstb ctrl vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ dummy, as wide as the two NMOS halves facing ctrl together
+xsdcp ctrl rst ctrl vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ dummy for the PMOS halves
 xsrfpn crpt sw vcm vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsrfpp crpt swb vcm vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsrfnn crnt sw vcm vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -131,8 +137,8 @@ xia1p ampb amp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u
 xia2n ampd ampb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xia2p ampd ampb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * split_off is delayed by an RC, which holds its delay over process better than a gate chain.
-* SW1 and SW2 close on amp, the delayed split_off and an open reset switch; reset closes only
-* once the PMOS gates of SW1 and SW2 are high again.
+* SW1 and SW2 close on amp, the delayed split_off and open reset switches on both sides of Cr;
+* reset closes only once the PMOS gates of SW1 and SW2 are high again.
 xid1n sd1 split_off vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ drives the RC
 xid1p sd1 split_off vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xrdl sd1 sd2 vss rppd w=0.5u l=24u $ 12.5 kOhm
@@ -142,10 +148,10 @@ xid2p sd sd2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 * NAND of amp, delayed split_off and an open reset switch; NOR for the reset
 xngn1 nsw ampd ng_1 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xngn2 ng_1 sd ng_2 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xngn3 ng_2 rstb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xngn3 ng_2 rstob vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xngp1 nsw ampd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xngp2 nsw sd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xngp3 nsw rstb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xngp3 nsw rstob vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xiswn sw nsw vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice minimum for the 14 um of NMOS switch gates
 xiswp sw nsw vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xiswbn swb sw vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice minimum for the 28 um of PMOS switch gates
@@ -158,4 +164,8 @@ xnrn1 rst ampd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.6
 xnrn2 rst swq vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xirsn rstb rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ rstb rises only after rst has fallen, so SW1 and SW2 wait for both
 xirsp rstb rst vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xirdn rsto rstb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ rst delayed for the output-side CMFB gates, which open after the ctrl side
+xirdp rsto rstb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xirbn rstob rsto vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ SW1, SW2 and the Cr clear wait for this one
+xirbp rstob rsto vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends ota

@@ -1,14 +1,12 @@
-* Converter harness shared by the whole-converter benches: clock, reset, controller and
-* the converter itself, with the supplies of tb/converter_supplies.spice. The deck defines the differential input vd.
+* Converter harness shared by the whole-converter benches: clock, controller and the
+* converter itself, with the supplies of tb/converter_supplies.spice. The deck defines the
+* differential input vd and the controller reset rst_n.
 
 .include tb/converter_supplies.spice
 
 * 80 MHz clock, first rising edge at 25 ns
 vclock clk_src 0 pulse(0 {vdd} 25n 100p 100p 6.15n 12.5n)
 rclock clk_src clk 50
-
-* controller reset through the supply ramp; it leaves reset before the rising edge at 62.5 ns
-vreset rst_n 0 pwl(0 0 60n 0 60.1n {vdd})
 
 * differential input around VCM through 50 ohm
 rdiff vd 0 1meg
@@ -18,14 +16,22 @@ rinp inp_src vinp 50
 rinn inn_src vinn 50
 
 * controller: bridges of 100 ps edges into the blocks' own input inverters
+* The bridge delays are an estimate of the routed controller's clock-to-output until its flow
+* gives one: 100 ps of input buffering, and 400 ps for a reset flip-flop (sg13g2_dfrbp_1) and an
+* output buffer (sg13g2_buf_4) from the kit's typical standard-cell library. Each control then
+* crosses mid-supply about 0.55 ns after its clock edge.
 * d_cosim lists the wrapper's output ports in order, each most significant bit first.
+.param ctrl_input_delay = 100p
+.param ctrl_output_delay = 400p
 aclock_in [clk rst_n cmp] [dclk drst dcmp] to_logic
-.model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2})
+.model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2}
++ rise_delay={ctrl_input_delay} fall_delay={ctrl_input_delay})
 actrl [dcmp drst dclk]
 + [ddn9 ddn8 ddn7 ddn6 ddn5 ddn4 ddn3 ddn2 ddn1 ddn0
 + dup9 dup8 dup7 dup6 dup5 dup4 dup3 dup2 dup1 dup0 dcmp_en damp dsplit dsamp
 + dvalid dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] controller
 .model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_ctrl.vvp"]
++ delay={ctrl_output_delay}
 * The split control can be made to arrive late (split_skew, set by the deck), as routing
 * may leave it, to show that SW1 and SW2 wait for the split switch itself.
 askew dsplit dsplit_late skew

@@ -74,6 +74,8 @@ set num_threads=1
 op
 let op_fbin_v = (v(fbin_p) + v(fbin_n)) / 2
 let op_fbin_diff_mv = 1000 * (v(fbin_p) - v(fbin_n))
+let op_out_diff_mv = 1000 * (v(fbout_p) - v(fbout_n))
+let pair_dvth_mv = 1000 * (@n.xota.xm1.nsg13_lv_pmos[delvto] - @n.xota.xm2.nsg13_lv_pmos[delvto])
 let op_out_cm_v = (v(fbout_p) + v(fbout_n)) / 2
 let op_ctrl_v = v(xota.ctrl)
 let op_d1_v = (v(xota.d1p) + v(xota.d1n)) / 2
@@ -88,6 +90,8 @@ let ron_sw1_ohm = 1 / (@n.xota.xsw1pn.nsg13_lv_nmos[gds] + @n.xota.xsw1pp.nsg13_
 let ron_sw2_ohm = 1 / (@n.xota.xsw2pn.nsg13_lv_nmos[gds] + @n.xota.xsw2pp.nsg13_lv_pmos[gds])
 echo "op_fbin_v = $&op_fbin_v"
 echo "op_fbin_diff_mv = $&op_fbin_diff_mv"
+echo "op_out_diff_mv = $&op_out_diff_mv"
+echo "pair_dvth_mv = $&pair_dvth_mv"
 echo "op_out_cm_v = $&op_out_cm_v"
 echo "op_ctrl_v = $&op_ctrl_v"
 echo "op_d1_v = $&op_d1_v"

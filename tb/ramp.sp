@@ -3,31 +3,35 @@ Eight-level ramp: whole converter on transistors with the controller in d_cosim
 .include tb/converter_harness.spice
 
 * input levels, in LSB from the bottom of the range (code n is centred on n + 0.5)
-* Two conversions settle the converter. Each end level is converted four times a quarter
-* LSB apart, so the endpoint line carries 1/8 LSB of quantisation. 255.5, 512.5 and 766.5
-* sit within 2 LSB of a coarse-code boundary.
+* Three conversions settle the converter, as many as the supply ramp costs at fast. Each
+* end level is converted four times a quarter LSB apart, so the endpoint line carries 1/8 LSB
+* of quantisation. 255.5, 512.5 and 766.5 sit within 2 LSB of a coarse-code boundary.
 .param level0 = 300.5
 .param level1 = 700.5
-.param level2 = 51.125
-.param level3 = 972.125
-.param level4 = 150.5
-.param level5 = 51.375
-.param level6 = 972.375
-.param level7 = 255.5
-.param level8 = 400.5
-.param level9 = 51.625
-.param level10 = 972.625
-.param level11 = 512.5
-.param level12 = 650.5
-.param level13 = 51.875
-.param level14 = 972.875
-.param level15 = 766.5
+.param level2 = 450.5
+.param level3 = 51.125
+.param level4 = 972.125
+.param level5 = 150.5
+.param level6 = 51.375
+.param level7 = 972.375
+.param level8 = 255.5
+.param level9 = 400.5
+.param level10 = 51.625
+.param level11 = 972.625
+.param level12 = 512.5
+.param level13 = 650.5
+.param level14 = 51.875
+.param level15 = 972.875
+.param level16 = 766.5
 
 .param tconv = 200n
 .param tstep = 2n
 .param split_skew = 1p
 
-* level sequence: a level changes 30 ns after its predecessor's sampling has ended,
+* controller reset through the supply ramp; it leaves reset before the rising edge at 62.5 ns
+vreset rst_n 0 pwl(0 0 60n 0 60.1n {vdd})
+
+* level sequence: a level changes about 4 ns after its predecessor's sampling has ended,
 * so it is settled long before the next sampling phase
 vdiff vd 0 pwl(
 + 0 {(level0-512)*lsb}
@@ -45,7 +49,8 @@ vdiff vd 0 pwl(
 + {12*tconv-120n} {(level11-512)*lsb} {12*tconv-120n+tstep} {(level12-512)*lsb}
 + {13*tconv-120n} {(level12-512)*lsb} {13*tconv-120n+tstep} {(level13-512)*lsb}
 + {14*tconv-120n} {(level13-512)*lsb} {14*tconv-120n+tstep} {(level14-512)*lsb}
-+ {15*tconv-120n} {(level14-512)*lsb} {15*tconv-120n+tstep} {(level15-512)*lsb} )
++ {15*tconv-120n} {(level14-512)*lsb} {15*tconv-120n+tstep} {(level15-512)*lsb}
++ {16*tconv-120n} {(level15-512)*lsb} {16*tconv-120n+tstep} {(level16-512)*lsb} )
 
 .option method=gear reltol=1e-3
 .save v(valid) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
@@ -53,11 +58,11 @@ vdiff vd 0 pwl(
 
 .control
 set num_threads=1
-tran 0.2n 3270n
+tran 0.2n 3470n
 
 * codes, read 6 ns into each valid cycle
 let k = 0
-while k < 16
+while k < 17
   let edge = k + 1
   meas tran t_valid when v(valid)=0.6 rise=$&edge
   let t_read = t_valid + 6n
@@ -78,9 +83,9 @@ end
 let pw_vdd = -v(vdd) * i(vsupply)
 let pw_vref = -v(vref_src) * i(vrefsrc)
 let pw_vcm = -v(vcm_src) * i(vcmsrc)
-meas tran p_vdd avg pw_vdd from=450n to=3250n
-meas tran p_vref avg pw_vref from=450n to=3250n
-meas tran p_vcm avg pw_vcm from=450n to=3250n
+meas tran p_vdd avg pw_vdd from=650n to=3450n
+meas tran p_vref avg pw_vref from=650n to=3450n
+meas tran p_vcm avg pw_vcm from=650n to=3450n
 echo "ramp_power_w $&p_vdd $&p_vref $&p_vcm"
 .endc
 .end

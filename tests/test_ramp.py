@@ -25,8 +25,8 @@ def log_text(codes, power=(1e-3, 2e-4, -5e-5)):
 
 def test_deck_levels_follow_the_plan():
     levels = deck_levels()
-    assert len(levels) == 16
-    measured = np.sort(levels[2:])
+    assert len(levels) == 17
+    measured = np.sort(levels[3:])
     assert np.allclose(measured[:4], [51.125, 51.375, 51.625, 51.875])
     assert np.allclose(measured[-4:], [972.125, 972.375, 972.625, 972.875])
     inner = measured[4:-4]
@@ -69,9 +69,18 @@ def test_worst_is_the_largest_magnitude_in_either_order(first, second, tmp_path,
     assert "code_error_lsb = 3.000" in capsys.readouterr().out
 
 
-def test_power_counts_delivered_power_only():
-    assert ramp.power_mw([1e-3, 2e-4, -5e-5]) == pytest.approx(1.2)
-    assert ramp.power_mw([2e-4, 1e-3, 0.0]) == pytest.approx(1.2)
+def test_power_counts_absorbed_power():
+    assert ramp.power_mw([4e-4, 1e-4, -2e-4]) == pytest.approx(0.7, abs=1e-9)
+    assert ramp.power_mw([4e-4, -1e-4, 2e-4]) == pytest.approx(0.7, abs=1e-9)
+    assert ramp.power_mw([2e-4, 1e-3, 0.0]) == pytest.approx(1.2, abs=1e-9)
+
+
+def test_absorbed_power_reaches_the_printed_figure(tmp_path, capsys):
+    levels = deck_levels()
+    log = tmp_path / "run.log"
+    log.write_text(log_text(ideal_codes(levels), power=(4e-4, 1e-4, -2e-4)))
+    assert ramp.main(["--deck", str(DECK), "--log", str(log)]) == 0
+    assert "power_mw = 0.7000" in capsys.readouterr().out
 
 
 def test_garbled_line_fails():

@@ -1,8 +1,8 @@
 # Design notes
 
 Each entry is a design failure met while building the converter, with its cause and the
-fix now in the design. Figures name the bench and corner that showed them. All of them come
-from schematic runs.
+fix now in the design. Figures name the bench and corner that showed them. They come from
+schematic runs, except where an entry says the drawn array was extracted.
 
 ## Residue amplifier
 
@@ -18,8 +18,7 @@ output common mode turns the loads off instead.
 
 **Output common-mode error.** A plain mirror load left the output common mode away from
 VCM, because the load current did not follow the tail's. The replica sets the load current
-to the tail's own share. The residue bench still shows the output common mode settling
-6.0, 5.2 and 5.6 mV above VCM at typical, slow and fast (see below).
+to the tail's own share. What was left, about 6 mV, came from the CMFB switches (see below).
 
 **Replica dropped, error back.** An attempt to save current by removing the replica
 brought the common-mode error back, so the replica stays (5 uA).
@@ -52,6 +51,28 @@ typical, slow and fast.
 **SW2 size.** A wider SW2 lowers its resistance in the loop but adds junction capacitance
 on the fine node and charge at its opening. 5 um NMOS with 10 um PMOS gives 1.8 kOhm at
 slow and about 1 ns with the fine node.
+
+**CMFB common mode above VCM.** The residue bench showed the output common mode settling
+6.0, 5.2 and 5.6 mV above VCM at typical, slow and fast, against 1.4 mV at the loop
+bench's operating point, and doubling Cr did not move it. A short bench of the analog core
+with pulsed phase controls (`cmfb_phases`) put ctrl at its own 1.4 mV and the other
+4.6 mV on the sense capacitors. At 0.5 V the NMOS halves of the ctrl-side reset gates carry
+about three times the channel charge of the PMOS halves, and their net charge stays on Cs
+through the whole amplification. Cr cannot help, because it only shares with Cs after
+amplification. A dummy pair on ctrl alone brought typical to 1.98 mV but left fast 3.8 mV
+high, since both sides' gates opened together and ctrl took most of the charge. The
+output-side gates now open two gate delays after the ctrl side, and SW1, SW2 and the Cr
+clear wait for them, so the charge splits evenly and the dummies cancel it. The short bench
+now reads 1.36, 2.39 and 2.95 mV at typical, slow and fast (schematic array).
+
+**Start-up at fast takes three conversions.** Without the old offset the start-up tail
+shows: the supply ramp leaves the output common mode 459 mV low at fast, and it is -84,
+-10.6 and -3.7 mV after the first three conversions, so `cmfb_startup` reads 3 against 2.
+The codes are right from the second conversion on. Doubling Cr to 300 fF fixed fast, but a
+reset in mid-conversion at slow then collapsed the next conversion to -476 mV, and at ss with
+bcs passives the outputs fell to ground in every other conversion, while the 150 fF design
+passes that crossing. Cr stays at 150 fF, the ramp discards three conversions, and
+`cmfb_startup` stays open.
 
 ## Bootstrapped switch
 
@@ -125,14 +146,68 @@ full scale of 1.405 V (LSB 1.372 mV), and the datasheet will state it.
 8.04 x 3/8 of the top plate that the code arithmetic needs, about 1.7 % large. Two more
 CFD units (14 of its 20) correct it.
 
-**CMFB common mode above VCM.** The residue bench at typical showed the amplifier's output
-common mode settling 6 mV above VCM, outside the 5 mV start-up window, while the loop
-bench's operating point put it 1.4 mV above. Doubling Cr to 300 fF, to take up more of the
-CMFB switches' charge, left it at 6.0 mV, so the switch charge is not the cause, and Cr is
-back at 150 fF. The cause is still open.
-
 **Residue gain above its window.** With Cfb at 20 units the residue bench read 8.12, 8.19
 and 8.21 at slow, typical and fast (the last two against 8.16). Cfb is now 21 units and
 CDum 10, which puts the nominal ratio near 8.0, and CFD went to 17 units to keep the fine
 node at 3/(8 x gain) of the top plate. The full scale moved to 1.370 V with the added
 units.
+
+**Extracted wiring three times the estimate.** The schematic carried 0.3 fF of top-plate
+wiring a unit, about 46 fF on the left node. The drawn array (`layout/cdac.tcl`, extracted
+by `signoff`) has 126 fF there and 62 fF on the fine node at typical: 35 fF is the
+generator's own top plate to substrate (0.23 fF a unit), about 0.38 fF a unit appears
+between each unit's top plate and its own bottom-plate net beyond the device model, and 27 fF goes to the VCM shields and
+the unconnected trim units beside the left rows. That share scales every bit and Cfb alike,
+so it only moves the gain through the unequal share of wiring on the summing node. With the
+schematic trim the residue bench read 8.175 at typical (`residue`, extracted array before
+the re-trim), over its 8.16 limit.
+
+**Re-trim on the extracted array.** Four CDum units come out for the extra left-node
+wiring and one CFD unit for the fine node's, so the trim is now CDum 7, CFD 16 and Cfb 21.
+The residue bench then reads 8.029, 7.912 and 8.102 at typical, slow and fast, and the
+ramp 0.375 LSB at typical (`signoff sim signoff/sar_adc.toml residue --corner
+typ,slow,fast` and `ramp --corner typ`, extracted array, schematic blocks). The spread over
+corners grew from 1.1 % to 2.4 %, because the cap corners move the MIM units but not the
+extracted wiring, which is a larger share of the summing node than of Cfb.
+
+**Shield fault that nothing could see.** The first planted layout fault left out the VCM
+shield between the left and fine rows. The array's ratio row moved by less than 0.001 %,
+because the left and fine top-plate straps run a whole row pitch apart, so the shield
+carries almost no field between them. The planted fault is now a Cfb trim typed as 22 units
+in both the script and the schematic, which LVS cannot see and the row catches at -4.5 %.
+
+## Top-plate account and noise
+
+Each top-plate node's capacitance at typical, by block (`topplate_account`, extracted
+array, the other blocks schematic, top plates at 0.5 V in the coarse-search state):
+
+| Node | Array units | Array wiring | Sampling switch | Split switch | Amplifier | Comparator | Total |
+|---|---|---|---|---|---|---|---|
+| left | 954 fF (151 units) | 126 fF | 4.8 fF | 6.9 fF | 18.6 fF | | 1110 fF |
+| fine | 480 fF (76 units) | 62 fF | | 4.8 fF | 11.7 fF | 51.3 fF | 610 fF |
+
+The array's wiring is 188 fF a side, or 30 units, and the blocks add 98 fF, or 15 units.
+The comparator's input pair is the largest block load and the only strongly nonlinear one:
+51 fF with both inputs at 0.5 V, 54 fF at 0.1 V and 33 fF at 0.9 V on one side. It does
+not reach the sample, because the preamplifier is off while sampling, but the model's
+sampling-distortion parameter must take the switches' junctions, which change by 1 % over
+the range. What the layout can still cut is the 27 fF toward the VCM shields and trim
+units on the left node, by moving the unconnected trim units away from the left rows. The
+switch sizes are set by the on-resistance and settling rows, so nothing was cut there.
+
+The differential full scale stays at 1.370 V (LSB 1.338 mV), because wiring and trim
+units share the same ratio of coarse capacitance to the whole top plate as before. The
+noise budget in LSB, input-referred and differential, at 85 C:
+
+| Term | uV rms | LSB rms | Source |
+|---|---|---|---|
+| Sampling kT/C, 1.72 pF a side | 76 | 0.057 | computed from the account |
+| Split switch | 58 | 0.043 | plan estimate |
+| Residue amplifier | 70 | 0.052 | plan estimate |
+| Amplifier reset | 50 | 0.037 | plan estimate |
+| Comparator in the fine search, 311 uV / 8 | 39 | 0.029 | `.noise` estimate at fast |
+| Total | 134 | 0.100 | |
+
+Quantisation adds 386 uV (0.289 LSB). A -1 dBFS sine is 432 mV rms, so the noise alone
+allows 60.5 dB, and the 57 dB SNDR limit leaves 453 uV (0.34 LSB) for distortion and
+mismatch, against 560 uV in the plan. The 59 dB stretch leaves 261 uV.
