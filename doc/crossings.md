@@ -29,14 +29,16 @@ judged at that corner, lands in `build/crossings/CORNER.txt`. A row that CI hold
 corner only (the switch stress rows at fast, for example) is judged here at every crossing
 as well, because `--corner` replaces each row's own corners.
 
-Every figure below is from a schematic run: all blocks on transistors with junction areas
-and estimated wire loads, no extracted layout. They were made on the working tree of
-commit 7022fc0 with the uncommitted changes of the same day: the controller delays in
-`tb/converter_harness.spice`, the CMFB switch-charge repair in `netlist/ota.spice`, the
-array in `netlist/cdac.spice` as trimmed for the drawn layout, and the rewritten residue
-bench. The slow corner was run about two hours before the others, before the array and
-amplifier changes, and was not repeated. The array's own bench, `tb/cdac_ratio.sp`, sits in
-`signoff/cdac.toml` with the extracted layout and was not run at the crossings.
+Every figure below is from a schematic run of the switch, amplifier, comparator and
+drivers, with junction areas and estimated wire loads. The four new crossings and the
+over-range run simulate the extracted array (`build/layout/cdac.gds`, through its `layout`
+key in `signoff/sar_adc.toml`). The slow column comes from an earlier run on the schematic
+array, before the array and amplifier changes below, and was not repeated. The runs were
+made on the working tree of commit 7022fc0 with the uncommitted changes of the same day: the
+controller delays in `tb/converter_harness.spice`, the CMFB switch-charge repair in
+`netlist/ota.spice` (its state before the last change to its reset timing), the array as
+drawn, and the rewritten residue bench. The array's own bench, `tb/cdac_ratio.sp`, sits in
+`signoff/cdac.toml` and was not run at the crossings.
 
 ## Results by bench
 
@@ -111,8 +113,79 @@ and 1023, and each conversion after an over-range input must repeat its referenc
 signoff sim crossings/sar_adc.toml overrange --corner typ --samples 0
 ```
 
-OVERRANGE
+| Conversion | Input (LSB from the bottom) | Code | Expected |
+|---|---|---|---|
+| 0 | 300.5 | 263 | discarded |
+| 1 | 700.5 | 700 | discarded |
+| 2 | 900.5 | 900 | reference |
+| 3 | 120.5 | 120 | reference |
+| 4 | -102.4 | 0 | 0 |
+| 5 | 900.5 | 900 | 900 |
+| 6 | 1126.4 | 1023 | 1023 |
+| 7 | 120.5 | 120 | 120 |
+
+Both over-range inputs clip (code_below = 0, code_above = 1023), and the conversion after
+each repeats its reference code exactly (recovery_error_lsb = 0). The highest input at the
+sampling switches is 0.913 V. The first conversion after reset reads 263 for 300.5, which
+is the known loss after power-up. An earlier run on the schematic array gave the same
+clipping and recovery, with reference codes of 901 and 119.
 
 ## Misses and proposed mends
 
-MISSES
+**Residue amplifier at ss MOS with fast passives, -20 C.** The converter fails here. In
+every other conversion both amplifier outputs collapse to ground (output common mode 473 mV
+below VCM at the end of amplification), so the fine node is not driven, the residue gain
+reads 4.61, the tail leaves saturation (-107 mV) and the common mode never settles. The
+loop bench at the same corner is healthy (0.503 V output common mode, 57.7 deg CMFB
+margin), so the fault is in the switched sequence from reset, not in the DC loop. The
+likely cause is the collapse that the first-stage clamps (mclp, mcln) were added for: their
+n-well sits at vdd, and at cold ss the body effect keeps them off, so the outputs recover
+only through the 2.5 uA steering share. This has to be shown with the residue bench at this
+corner before it is mended. Proposed mends, for the amplifier's owner: the clamps with a
+lower threshold (well on their source) or a larger steering share, then a row of its own,
+residue_gain_slow_fast_passives, on a corner of ss MOS with bcs passives at -20 C and 1.14 V.
+Until it is met the pending line is:
+
+    sar_adc:spec:residue_gain_slow_fast_passives  4.61 at ss, -20 C, 1.14 V with bcs passives: the outputs collapse to ground in every other conversion
+
+**Gate-discharge cascode Vds.** abs(Vds) reaches 1.68 V at slow, 1.66 V at ss with fast
+passives, 1.63 V at ss hot and 1.62 V at ff with slow passives, against 1.6 V. A run that
+printed each device's terminals showed the device at slow: the cascode xmgc, whose source
+(gm) sits a cold ss threshold below vdd while the boosted gate node is near 2.1 V. The row
+switch_vds is held at fast only, so CI does not see this. Proposed mend: a minimum PMOS from
+vdd to gm, gate on enb, which holds gm at vdd while the switch tracks and leaves the cascode
+about the input voltage (1.0 V at most). Proposed row: switch_vds at every corner, with a
+pending line until the mend lands:
+
+    sar_adc:spec:switch_vds  1.68 V at slow against 1.6 V: the discharge cascode's source sits a cold threshold below vdd under the boosted gate
+
+The other switch stress misses (abs(Vgd) 1.33 V at slow and ss hot, 1.41 V at ff with slow
+passives; gate to bulk 1.38 V at slow and 1.39 V at fast_hot_low; abs(Vgs) 1.38 V at ff
+with slow passives) and the on-resistance spread (13 to 22 %) have the causes already listed
+in `signoff/pending` for the locked corners.
+
+**CC5 settling at ff, 85 C, 1.14 V.** The error reads 0.306 LSB against 0.25. The top plate
+does not approach its value from below as an RC would, it falls the whole time (335.51 mV at
+5 ns, 335.10 mV at 15 ns, 334.71 mV at 35 ns after the step), which is the input-charge drift
+of the comparator that the bench already prints apart after 15 ns and that is strongest hot.
+A copy of the driver with a 25 % wider VCM switch read 0.357 LSB, so the driver is not the
+limit. Proposed: the bench reads the settling against a straight line fitted to the drift
+from 15 to 35 ns, and a row bit_settle_cc5_hot at fast with at = {vdd = 1.14}. Pending line
+until then:
+
+    sar_adc:spec:bit_settle_cc5_hot  0.306 LSB at ff, 85 C, 1.14 V: the comparator's input drift (0.4 mV in 10 ns) is read as settling
+
+**CMFB start-up.** The output common mode needs three conversions to stay within 5 mV of
+VCM at fast_hot_low and slow_hot_low, against the two that the ramp discards
+(conversions_lost_power_up reads 3 as well). The amplifier's start-up after the supply ramp
+is slower hot. Proposed: the ramp discards three conversions, or the start-up is mended, and a row
+cmfb_startup_hot at fast with at = {vdd = 1.14}, pending until then:
+
+    sar_adc:spec:cmfb_startup_hot  3 conversions at 85 C and 1.14 V (ff and ss) against 2
+
+**Margins below the design targets, rows met.** The differential loop crosses over at 38.1
+to 43.2 MHz at the hot crossings and at ff with slow passives, below the 45 MHz that the
+settling budget assumes at slow, yet the residue bench still settles to 0.5 % or better
+there. The CMFB margin is 57.1 to 57.7 deg at fast_hot_low and slow_mos_fast_passives
+(60 deg by design, 55 deg row). The residue gain reaches 8.155 at fast_hot_low, inside its
+8.16 limit by 0.005.

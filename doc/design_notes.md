@@ -90,6 +90,13 @@ capacitor bring it to 182 to 206 Ohm, 13 %, still above the 10 % budget.
 abs(Vgs) and abs(Vgd) reach 1.39 and 1.41 V at fast, against 1.32 V (``switch_stress``).
 A 6 fF capacitor on the gate-sense node helped only a little. This row is still open.
 
+**Discharge cascode stressed when cold.** The crossings (`doc/crossings.md`) showed
+abs(Vds) of 1.62 to 1.68 V at the slow and cold corner and three other crossings, which
+the stress row at fast cannot see. It is the gate-discharge cascode xmgc: its source sits a
+cold ss threshold below vdd while the boosted gate is near 2.1 V. A minimum PMOS that holds
+that node at vdd while the switch is on is the proposed mend. It is not built, and the
+new row `switch_vds_slow` stands open.
+
 **Switches never boosted after power-up.** The bit-settling bench first enabled the split
 switch during the supply ramp. Its boost capacitor had never seen an off phase, so the
 gate stayed near 0.6 V and CC5 was 123 LSB short after 5 ns. The bench now holds the
@@ -118,6 +125,12 @@ the value 35 ns later. The driver settles within 1 ns, and the rest was the prea
 tail node following the 360 mV imbalance and pulling the floating top plate by 0.2 to
 0.4 mV. The bench now reads the settling against the value at 15 ns and prints the drift
 on its own.
+
+**Top-plate drift read as settling when hot.** At ff, 85 C and 1.14 V the bit-settling
+bench read 0.306 LSB for CC5. The top plate falls steadily from 5 ns to 35 ns after the
+step and never rises toward a final value, and a 25 % wider VCM switch read 0.357 LSB, so
+it is the comparator's hot input current and not the driver. The bench still reads the
+error against the value at 15 ns, and this crossing stays open.
 
 ## Simulation time
 
