@@ -17,14 +17,14 @@ $(VVP): $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ -s sar_ctrl_cosim $(RTL)
 
-typical: rtl
+typical: rtl layout
 	signoff sim $(CONFIG) ramp --corner typ --samples 0
 
-corners: rtl
+corners: rtl layout
 	signoff sim $(CONFIG) ramp --corner slow --samples 0
 	signoff sim $(CONFIG) ramp --corner fast --samples 0
 
-residue: rtl
+residue: rtl layout
 	signoff sim $(CONFIG) residue --corner $(CORNER) --samples 0
 	signoff sim $(CONFIG) ota_loops --corner $(CORNER) --samples 0
 
@@ -35,7 +35,7 @@ CROSSING_CORNERS := slow fast_hot_low slow_hot_low slow_mos_fast_passives fast_m
 CROSSING_BENCHES := switch_ron switch_stress bit_settling comparator ota_loops residue
 CROSSING_OUT ?= build/crossings
 
-crossings: rtl
+crossings: rtl layout
 	mkdir -p $(CROSSING_OUT)
 	status=0; \
 	for corner in $(CROSSING_CORNERS); do \

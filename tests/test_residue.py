@@ -121,19 +121,8 @@ def test_garbled_line_fails(tmp_path, capsys):
     assert status != 0
 
 
-def test_missing_conversion_fails(tmp_path, capsys):
-    text = "".join(line + "\n" for line in log_text().splitlines() if not line.startswith("residue_sample 5"))
-    status, _ = run(tmp_path, text, capsys)
-    assert status != 0
-
-
-def test_missing_code_fails(tmp_path, capsys):
-    text = "".join(line + "\n" for line in log_text().splitlines() if not line.startswith("residue_code 10 "))
-    status, _ = run(tmp_path, text, capsys)
-    assert status != 0
-
-
-def test_missing_lsb_fails(tmp_path, capsys):
-    text = "".join(line + "\n" for line in log_text().splitlines() if not line.startswith("residue_lsb"))
+@pytest.mark.parametrize("prefix", ["residue_sample 5", "residue_code 10 ", "residue_lsb"])
+def test_missing_line_fails(tmp_path, capsys, prefix):
+    text = "".join(line + "\n" for line in log_text().splitlines() if not line.startswith(prefix))
     status, _ = run(tmp_path, text, capsys)
     assert status != 0

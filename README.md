@@ -53,8 +53,10 @@ What is not met or not built yet is listed, with its reason, in `signoff/pending
 
 The project's sign-off is `signoff`, a tool installed on the machine and needed to build
 this project. `signoff run signoff/sar_adc.toml` runs every bench at every corner and
-mismatch sample and holds each figure to its row. Only a last line of SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+mismatch sample and holds each figure to its row, and `signoff run signoff/cdac.toml`
+checks the drawn array (DRC, LVS, extraction, its own ratio row and its planted faults).
+Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+failed is on the pending list.
 
 ## Set-up
 
@@ -65,9 +67,13 @@ make typical    # builds the controller and converts the eight-level ramp at typ
 make test       # the tests of the measurement code
 ```
 
+`make typical` also draws the array, because every bench simulates its extracted netlist.
 `make corners` repeats the ramp at the slow and fast corners, and `make residue CORNER=slow`
-runs the residue and loop benches. `.ci/run` installs what it uses, runs `make test` and
-then `signoff run` on every configuration in `signoff/`.
+runs the residue and loop benches. `make layout` draws the array into `build/layout/` with
+Magic, and `make extract` extracts it (capacitance only). `make crossings` runs each block's
+shortest bench at the crossings of the specification's ranges, outside CI, and
+`doc/crossings.md` keeps the results. `.ci/run` installs what it uses, draws the array, runs
+`make test` and then `signoff run` on every configuration in `signoff/`.
 
 The kit is IHP SG13G2 under `PDK_ROOT`, simulated with ngspice 45 and its OSDI models.
 The controller runs in Icarus Verilog through ngspice's d_cosim.
@@ -90,8 +96,16 @@ The controller runs in Icarus Verilog through ngspice's d_cosim.
 The array was changed before it was simulated. Same-side coupling from the left node to the
 fine node raises the residue gain, so it is taken from CDum. CDum, CFD and Cfb start from
 16, 20 and 20 units. The dummies then lose the units that parasitics already provide, and
-Cfb gained one unit to centre the residue gain
-(CDum keeps 10 and CFD 17, and Cfb has 21 units).
+Cfb gained one unit to centre the residue gain. The trim was set again on the extracted
+array in the whole converter, where the wiring is larger than the schematic's estimate:
+CDum has 7 units, CFD 16 and Cfb 21.
+
+The array is drawn as 16 rows of 50 units (42,650 um2). Each row carries one top-plate net
+on a TopMetal1 strap, the left and fine rows and the feedback rows are parted by VCM
+shields, every group of each side is placed symmetrically about the centre, and a ring of
+dummy units surrounds the array. Trim, spare and ring units have both plates on VCM.
+
+![Split array](doc/cdac_layout.png)
 
 The amplifier takes the 10 uA bias pin and sources exactly 10 uA into the comparator's
 ibias port. Each bootstrapped switch senses its own gate, so SW1 and SW2 close only after the
@@ -105,7 +119,9 @@ whatever skew the control wires have.
 | netlist/ | one hand-written SPICE subcircuit per block, and `sar_adc.spice` above them |
 | rtl/ | the controller and its d_cosim wrapper |
 | tb/ | ngspice benches |
+| layout/ | the Magic Tcl script that draws the split array |
+| crossings/ | the configuration of the crossings, kept out of CI |
 | measure/ | Python post-processing of the ramp and residue benches |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | pytest tests of the measurement code, and planted faults |
-| doc/ | design review and design notes |
+| doc/ | design review, design notes, crossings, and the layout picture with its script |
