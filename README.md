@@ -19,33 +19,53 @@ three to amplify and five fine decisions. The code is clip(16 C + F - 8, 0, 1023
 
 ## Results
 
-Every figure below is from a schematic run: all blocks on transistors with junction areas and
-estimated wire loads, no extracted layout. Each was made with `signoff sim
-signoff/sar_adc.toml BENCH --corner CORNER` on the netlists of this commit, and `signoff run`
-in CI repeats all of them. Mismatch figures are the worst of three fixed-seed samples at
-typical.
+Every figure below comes from one CI run (`.ci/run` on a clean clone of this commit's
+netlists), that is `signoff run signoff/sar_adc.toml`. The split array is drawn and
+extracted (its `layout` key in `signoff/sar_adc.toml`), so every bench simulates the
+extracted array, and the other blocks are schematics with junction areas and estimated wire
+loads. The comparator's noise is an estimate from `.noise` at the preamplifier's operating
+point, because ngspice's transient is noiseless. Mismatch figures are fixed-seed samples at
+typical, or at slow where the row says so.
 
 | Figure | Limit | typ | slow | fast | mismatch | Bench |
 |---|---|---|---|---|---|---|
-| Ramp code error after endpoint fit | 1 LSB at typ, 1.5 LSB | 0.58 LSB | 0.75 LSB | 0.38 LSB | 0.58 LSB | ramp |
-| Power from VDD, VREF and VCM | 3 mW | 0.52 mW | 0.50 mW | 0.56 mW | | ramp |
-| Residue gain | 7.84 to 8.16 | 8.000 | 7.935 | 8.023 | | residue |
+| Ramp code error after endpoint fit | 1 LSB at typ, 1.5 LSB | 0.375 LSB | 0.378 LSB | 0.819 LSB | 0.716 LSB worst of 3 | ramp |
+| Power from VDD, VREF and VCM | 3 mW | 0.527 mW | 0.503 mW | 0.567 mW | | ramp |
+| Residue gain when SW2 opens | 7.84 to 8.16 | 8.029 | 7.912 | 8.102 | | residue |
 | Amplifier DC gain | 60 dB | 79.5 dB | 81.6 dB | 72.7 dB | | ota_loops |
-| Phase margin, differential loop | 55 deg | 66.6 deg | 82.5 deg | 60.1 deg | | ota_loops |
-| Phase margin, CMFB loop | 55 deg | 63.4 deg | 62.5 deg | 58.8 deg | | ota_loops |
-| CC5 settled 5 ns after it moves | 0.25 LSB | | 0.16 LSB | | | bit_settling |
-| Amplifier pair abs(Vgs) plus tail Vdsat | 0.6 V | 0.53 V | 0.59 V | 0.47 V | | ota_loops |
-| Preamplifier pair abs(Vgs) plus tail Vdsat | 600 mV | | 586 mV | | | comparator |
+| Phase margin, differential loop | 55 deg | 65.7 deg | 81.8 deg | 59.0 deg | | ota_loops |
+| Phase margin, CMFB loop | 55 deg | 62.8 deg | 61.9 deg | 57.9 deg | | ota_loops |
+| Amplifier offset, sigma | 1.0 mV | | | | 1.07 mV of 10 (unmet) | ota_loops |
+| Amplifier tail margin | 0 mV | 141 mV | 29.5 mV | 271 mV | 32.8 mV worst of 10 at slow | residue, ota_loops |
+| Comparator offset, sigma | 2.5 mV | | | | 1.48 mV of 10, all within 2.67 mV | comparator_offset |
+| Comparator noise, input-referred (estimate) | 0.5 mV | 251 uV | 210 uV | 311 uV | | comparator_noise |
+| Output common mode at the end of amplification | 5 mV | 1.38 mV | 2.36 mV | 2.92 mV | | cmfb_phases |
+| Conversions until the output common mode stays within 5 mV | 2 | 1 | 2 | 3 (unmet) | | residue |
+| CC5 settled 5 ns after it moves | 0.25 LSB | | 0.103 LSB | | | bit_settling |
 | Split gate off to SW1 closing, split 500 ps late | 300 ps | 975 ps | 1498 ps | 723 ps | | residue |
 | Sampling switch on-resistance, largest | 300 ohm | 206 ohm | 237 ohm | 199 ohm | | switch_ron |
 | Sampling switch on-resistance spread | 10 % | 13 % (unmet) | 17 % (unmet) | 19 % (unmet) | | switch_ron |
 | Switch abs(Vgs), abs(Vgd), gate to bulk | 1.32 V | | | 1.39, 1.41, 1.39 V (unmet) | | switch_stress |
-| Output common mode within 5 mV of VCM | 2 conversions | never (6.0 mV) | never (5.2 mV) | never (5.6 mV) | | residue |
+| Switch abs(Vds) | 1.6 V | | 1.68 V (unmet) | 1.60 V | | switch_stress |
 
-The differential full scale is 1.370 V (LSB 1.338 mV). The array's parasitics, about 50
-units of top-plate wiring and switch, amplifier and comparator load, scale the coarse steps
-to 0.86 of the 1.6 VREF that the capacitor ratios alone would give. One ramp run at typical
-takes 8.5 to 9.8 minutes of CPU on one thread, over its 8-minute budget.
+The noise row comes from `signoff sim signoff/sar_adc.toml comparator_noise --corner
+CORNER`, which no row judges. The array's own row, from `signoff run signoff/cdac.toml`,
+holds the ratio of CC5 and CC4 to Cfb with the extracted coupling within 0.6 % of 144/21:
+it reads 0.17 to 0.32 % over the three corners with five samples each. The extracted
+left-to-fine coupling is below 0.001 fF on each side, and each top-plate node's capacitance
+by block is in `doc/design_notes.md` (`topplate_account`).
+
+The differential full scale is 1.370 V (LSB 1.338 mV). The top plate carries about 30
+units of extracted wiring and 15 units of switch, amplifier and comparator load a side,
+which scale the coarse steps to 0.86 of the 1.6 VREF that the capacitor ratios alone would
+give. One ramp run of seventeen conversions takes about 8 minutes on one thread, and the
+whole CI run took 102 minutes of CPU and 20 minutes of wall time on eight cores.
+
+After power-up the first conversion at typical, two at slow and three at fast are lost, so
+the ramp discards three. A reset in mid-conversion loses the conversion that it interrupts,
+which gives no code, and at slow one more, whose residue places the input 0.4 LSB away
+from the settled conversions. At ss with bcs passives a reset costs three conversions (see
+`doc/crossings.md`).
 
 What is not met or not built yet is listed, with its reason, in `signoff/pending`.
 

@@ -98,14 +98,14 @@ dropped for this reason.
 
 | Figure | Row | slow | fast_hot_low | slow_hot_low | slow_mos_fast_passives | fast_mos_slow_passives |
 |---|---|---|---|---|---|---|
-| Residue gain | 7.84 to 8.16 | SLOW_GAIN | 8.147 | 7.941 | 8.011 | 7.943 |
-| Settling, last 5 ns | | SLOW_SETTLE | 0.44 % | 0.50 % | 0.04 % | 0.25 % |
-| Conversions until the output common mode stays within 5 mV | 2 | SLOW_CMFB | **3** | 2 | **3** | 1 |
-| Conversions lost after power-up | 3 | SLOW_LOSTP | 3 | 2 | 3 | 1 |
-| Conversions lost after a reset | 2 | SLOW_LOSTR | 0 | 0 | **3** | 0 |
-| Tail saturation margin | 0 mV | SLOW_TAIL | 153 | 53.9 | 28.7 | 269 |
-| Split gate off to SW1 closing | 300 ps | SLOW_SPLIT | 856 | 1464 | 1345 | 841 |
-| Sampling gate off to preamplifier on | 0 ps | SLOW_SAMPLE | 365 | 635 | 610 | 285 |
+| Residue gain | 7.84 to 8.16 | 7.912 | 8.147 | 7.941 | 8.011 | 7.943 |
+| Settling, last 5 ns | | 0.10 % | 0.44 % | 0.50 % | 0.04 % | 0.25 % |
+| Conversions until the output common mode stays within 5 mV | 2 | 2 | **3** | 2 | **3** | 1 |
+| Conversions lost after power-up | 3 | 2 | 3 | 2 | 3 | 1 |
+| Conversions lost after a reset | 2 | 1 | 0 | 0 | **3** | 0 |
+| Tail saturation margin | 0 mV | 29.5 | 153 | 53.9 | 28.7 | 269 |
+| Split gate off to SW1 closing | 300 ps | 1498 | 856 | 1464 | 1345 | 841 |
+| Sampling gate off to preamplifier on | 0 ps | 629 | 365 | 635 | 610 | 285 |
 
 At ss with bcs passives the amplifier works in the converter's sequence, but a reset in
 mid-conversion leaves its outputs at ground for the next conversion (output common mode
