@@ -74,6 +74,16 @@ bcs passives the outputs fell to ground in every other conversion, while the 150
 passes that crossing. Cr stays at 150 fF, the ramp discards three conversions, and
 `cmfb_startup` stays open.
 
+**Offset at its budget.** The loop bench's operating point with ten fixed-seed samples
+gave an input-referred offset sigma of 0.77 mV before the CMFB reset change and 1.07 mV
+after it, when the added devices drew other values from the same seeds (`ota_offset`,
+against 1.0 mV). A one-run sensitivity, each device's threshold moved by its own sigma,
+gives 0.91 mV: 0.49 mV from each input device and 0.37 mV from each load m3. The same run
+shows the output common mode moving by 16 mV a sigma, mostly from the replica load and
+tail, which takes up to 19 mV of the tail's 52 mV of margin at slow (32.8 mV left in the
+worst of ten samples, `ota_tail_margin_mismatch`). The mend is larger loads with their replica scaled with them, not built
+yet, so `ota_offset` stands open.
+
 ## Bootstrapped switch
 
 **Slow transient runs.** The first switch protected every internal node with a latch and
