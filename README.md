@@ -59,7 +59,7 @@ The differential full scale is 1.370 V (LSB 1.338 mV). The top plate carries abo
 units of extracted wiring and 15 units of switch, amplifier and comparator load a side,
 which scale the coarse steps to 0.86 of the 1.6 VREF that the capacitor ratios alone would
 give. One ramp run of seventeen conversions takes about 8 minutes on one thread, and the
-whole CI run took 102 minutes of CPU and 20 minutes of wall time on eight cores.
+whole CI run took 97 minutes of CPU and 19 minutes of wall time on eight cores.
 
 After power-up the first conversion at typical, two at slow and three at fast are lost, so
 the ramp discards three. A reset in mid-conversion loses the conversion that it interrupts,
