@@ -38,7 +38,7 @@ x1 top bottom cdac_g16
 * The dummies are the trim. The left node's parasitic raises the residue gain, and so does
 * same-side coupling from left to fine (the split switch's off capacitance), so CDum is
 * reduced by both. CFD is reduced by the fine node's parasitic, so that the residue gain
-* is 8 and the fine node is 3/(8 x gain) of the whole top plate. Units left out of the
+* is 8 and the fine node is 8/(3 x gain) of the whole top plate. Units left out of the
 * trim sit in the layout with both plates on vcm and do not appear here.
 * Trim counts, the same as the trim table of layout/cdac.tcl: CDum 7, CFD 16, Cfb 21.
 * They are set on the extracted array in the whole converter (residue and ramp benches).
@@ -78,7 +78,7 @@ xf0 fine b0 cdac_unit
 xdfa fine vcm cdac_g16
 
 * Cfb, 21 of its 24 units, top plate on the summing node
-* At 20 units the gain read 8.12, 8.19 and 8.21 at slow, typical and fast.
+* With this trim the extracted array gives 7.91, 8.03 and 8.10 at slow, typical and fast.
 xfba fbin fbout cdac_g16
 xfbb fbin fbout cdac_g4
 xfbc fbin fbout cdac_unit

@@ -19,8 +19,8 @@ three to amplify and five fine decisions. The code is clip(16 C + F - 8, 0, 1023
 
 ## Results
 
-Every figure below comes from one CI run (`.ci/run` on a clean clone of this commit's
-netlists), that is `signoff run signoff/sar_adc.toml`. The split array is drawn and
+Every figure below except the comparator's noise comes from one CI run (`.ci/run` on a
+clean clone of this commit's netlists), that is `signoff run signoff/sar_adc.toml`. The split array is drawn and
 extracted (its `layout` key in `signoff/sar_adc.toml`), so every bench simulates the
 extracted array, and the other blocks are schematics with junction areas and estimated wire
 loads. The comparator's noise is an estimate from `.noise` at the preamplifier's operating

@@ -172,7 +172,7 @@ CFD units (14 of its 20) correct it.
 **Residue gain above its window.** With Cfb at 20 units the residue bench read 8.12, 8.19
 and 8.21 at slow, typical and fast (the last two against 8.16). Cfb is now 21 units and
 CDum 10, which puts the nominal ratio near 8.0, and CFD went to 17 units to keep the fine
-node at 3/(8 x gain) of the top plate. The full scale moved to 1.370 V with the added
+node at 8/(3 x gain) of the top plate. The full scale moved to 1.370 V with the added
 units.
 
 **Extracted wiring three times the estimate.** The schematic carried 0.3 fF of top-plate
