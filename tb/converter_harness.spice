@@ -16,13 +16,11 @@ rinp inp_src vinp 50
 rinn inn_src vinn 50
 
 * controller: bridges of 100 ps edges into the blocks' own input inverters
-* The bridge delays are an estimate of the routed controller's clock-to-output until its flow
-* gives one: 100 ps of input buffering, and 400 ps for a reset flip-flop (sg13g2_dfrbp_1) and an
-* output buffer (sg13g2_buf_4) from the kit's typical standard-cell library. Each control then
-* crosses mid-supply about 0.55 ns after its clock edge.
-* d_cosim lists the wrapper's output ports in order, each most significant bit first.
+* The output delay follows the routed controller (flow/run.sh): its controls leave 0.51 to
+* 0.60 ns after their clock edge at typical. With 100 ps at the input bridge and half of the
+* 100 ps output edge, 450 ps puts the latest control (amp) at mid-supply 0.60 ns after its edge.
 .param ctrl_input_delay = 100p
-.param ctrl_output_delay = 400p
+.param ctrl_output_delay = 450p
 aclock_in [clk rst_n cmp] [dclk drst dcmp] to_logic
 .model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2}
 + rise_delay={ctrl_input_delay} fall_delay={ctrl_input_delay})
