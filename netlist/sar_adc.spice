@@ -4,6 +4,11 @@
 + up9 up8 up7 up6 up5 up4 up3 up2 up1 up0 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + cmp vref vcm ibias vdd vss
 
+* comparator on the fine node
+* It stands first, so that a mismatch sample draws the same comparator here as in the
+* comparator's own benches and the model's offset search.
+xcmp fine_p fine_n clk cmp_en pre_en cmp vdd vss ibias_cmp comparator
+
 * sampling switches
 * The p side's sense output starts the comparator's preamplifier, so the preamplifier
 * can only turn on once the sampling gate has fallen.
@@ -24,9 +29,6 @@ xarray left_p left_n fine_p fine_n fbin_p fbin_n fbout_p fbout_n
 * residue amplifier with its switches, and the bias for both analog blocks
 xamp left_p left_n fine_p fine_n fbin_p fbin_n fbout_p fbout_n amp split_off vcm
 + ibias ibias_cmp vdd vss ota
-
-* comparator on the fine node
-xcmp fine_p fine_n clk cmp_en pre_en cmp vdd vss ibias_cmp comparator
 
 * bottom-plate drivers, p side
 xdp9 up9 dn9 bp9 vref vcm vdd vss bp_driver units=96

@@ -1,0 +1,601 @@
+"""Parameter runs of the real-number model: short block simulations, fitted into its parameter file."""
+
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+DECKS = ROOT / "tb" / "model"
+NGSPICE = "ngspice"
+BOLTZMANN = 1.380649e-23
+NOISE_PLAN_V = 150e-6
+
+# converter timing
+CLOCK = 12.5e-9
+FRAME = 16 * CLOCK
+FIRST_FRAME = 50e-9
+CONTROL_DELAY = 0.5e-9
+EDGE = 0.1e-9
+
+# residue amplifier run
+WARM_UP_FRAMES = 3
+RESIDUES = [16e-3, -16e-3, 40e-3, -40e-3]
+LONG_RESIDUE = 40e-3
+WINDOW = 2.5 * CLOCK
+WINDOW_RATIO = 4
+
+# sampling switch run
+SWITCH_PERIOD = 50e-9
+SWITCH_ON = 25e-9
+SWITCH_OPENINGS = 8
+SWITCH_FIN = 2.45e6
+SINE_START = 20e-9
+
+# comparator offset run
+OFFSET_RANGE = 20e-3
+OFFSET_RUNS = 9
+
+SIDES = ("p", "n")
+BITS = range(9, -1, -1)
+SIDE_NAMES = (["c_b%d" % bit for bit in BITS]
+              + ["c_dum", "c_fd", "c_fb", "c_left", "c_fine", "sw_k0", "sw_k1", "sw_k2", "sw_k3"])
+GLOBAL_NAMES = ["vref", "vcm", "temp_k", "sw_fin", "amp_gain", "amp_gain3", "amp_offset_v",
+                "amp_settle", "cmp_offset_v", "cmp_noise_v", "noise_sample_v", "noise_split_v",
+                "noise_amp_v", "noise_reset_v"]
+PARAMETER_NAMES = ["%s_%s" % (name, side) for side in SIDES for name in SIDE_NAMES] + GLOBAL_NAMES
+
+# ngspice's warnings (a singular matrix it stepped past, a fallback of the operating point)
+# leave a run usable; these do not
+LOG_PROBLEMS = re.compile(r"error|failed!|abort|timestep too small|no such vector|cannot|could not|"
+                          r"not found|unknown", re.IGNORECASE)
+
+
+class ParameterError(Exception):
+    pass
+
+
+# environment and decks
+
+def environment(env=None):
+    env = os.environ if env is None else env
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_TEMP",
+             "SIGNOFF_VREF", "SIGNOFF_VCM"]
+    missing = [name for name in names if not env.get(name)]
+    if missing:
+        raise ParameterError("%s not set: run this through signoff" % ", ".join(missing))
+    try:
+        return {
+            "header": env["SIGNOFF_HEADER"],
+            "netlist": env["SIGNOFF_NETLIST"],
+            "corner": env["SIGNOFF_CORNER"],
+            "seed": env.get("SIGNOFF_SEED", ""),
+            "temp_k": float(env["SIGNOFF_TEMP"]) + 273.15,
+            "vref": float(env["SIGNOFF_VREF"]),
+            "vcm": float(env["SIGNOFF_VCM"]),
+        }
+    except ValueError as error:
+        raise ParameterError("unreadable corner value: %s" % error)
+
+
+def full_scale(root=ROOT):
+    text = (root / "tb" / "converter_supplies.spice").read_text()
+    match = re.search(r"^\.param\s+full_scale\s*=\s*([-+0-9.eE]+)\s*$", text, re.M)
+    if not match:
+        raise ParameterError("no full_scale in tb/converter_supplies.spice")
+    return float(match[1])
+
+
+def fill(template, values):
+    """The deck with every @name@ marker replaced; a marker without a value is an error."""
+    def replace(match):
+        if match[1] not in values:
+            raise ParameterError("deck marker @%s@ has no value" % match[1])
+        return str(values[match[1]])
+    return re.sub(r"@(\w+)@", replace, template)
+
+
+def seconds(value):
+    return "%.6gn" % (value * 1e9)
+
+
+def pulses(intervals, high="{vdd}"):
+    """PWL points of a control that is high over each (start, end), with 100 ps edges."""
+    points = ["0 0"]
+    for start, end in intervals:
+        points += ["%s 0" % seconds(start), "%s %s" % (seconds(start + EDGE), high),
+                   "%s %s" % (seconds(end), high), "%s 0" % seconds(end + EDGE)]
+    return " ".join(points)
+
+
+def levels(changes, ramp=20e-9, step=2e-9):
+    """PWL points of a source that ramps with the supply to its first value, then steps to
+    each later value at its time."""
+    points = ["0 0", "%s %.9g" % (seconds(ramp), changes[0][1])]
+    for (_, before), (time, after) in zip(changes, changes[1:]):
+        points += ["%s %.9g" % (seconds(time), before), "%s %.9g" % (seconds(time + step), after)]
+    return " ".join(points)
+
+
+def amplifier_controls(vcm):
+    frames = [0.0] * WARM_UP_FRAMES + RESIDUES
+    samp, split, amp, changes = [], [], [], []
+    for k, residue in enumerate(frames + [LONG_RESIDUE]):
+        start = FIRST_FRAME + k * FRAME + CONTROL_DELAY
+        samp.append((start, start + 2 * CLOCK))
+        split.append((start, start + 8.5 * CLOCK))
+        window = WINDOW * (WINDOW_RATIO if k == len(frames) else 1)
+        amp.append((start + 8.5 * CLOCK, start + 8.5 * CLOCK + window))
+        changes.append((start - 2 * CLOCK, residue))
+    stop = amp[-1][1] + 1e-9
+    return {
+        "samp": pulses(samp), "split": pulses(split), "amp": pulses(amp),
+        "input_p": levels([(time, vcm + value / 2) for time, value in changes]),
+        "input_n": levels([(time, vcm - value / 2) for time, value in changes]),
+        "stop": seconds(stop), "frames": len(frames), "frames_all": len(frames) + 1,
+        "window": seconds(WINDOW - 0.2e-9), "window_ratio": WINDOW_RATIO, "warm_up": WARM_UP_FRAMES,
+    }
+
+
+def switch_controls():
+    samp = [(FIRST_FRAME + k * SWITCH_PERIOD, FIRST_FRAME + k * SWITCH_PERIOD + SWITCH_ON)
+            for k in range(SWITCH_OPENINGS)]
+    stop = samp[-1][1] + 21e-9
+    return {"samp": pulses(samp), "split": pulses([(FIRST_FRAME, stop + 1e-9)]),
+            "stop": seconds(stop), "openings": SWITCH_OPENINGS, "frequency": "%.9g" % SWITCH_FIN}
+
+
+def offset_controls():
+    return {"range": "%.6g" % OFFSET_RANGE, "runs": " ".join(str(k) for k in range(OFFSET_RUNS))}
+
+
+# running ngspice
+
+def check_log(name, text):
+    for line in text.splitlines():
+        if LOG_PROBLEMS.search(line) and not line.lstrip().lower().startswith("warning"):
+            raise ParameterError("%s: ngspice reported: %s" % (name, line.strip()))
+
+
+def run_deck(name, text, workdir):
+    """Runs one deck in workdir; returns its log and the CPU seconds it took."""
+    deck = workdir / ("%s.sp" % name)
+    log = workdir / ("%s.log" % name)
+    deck.write_text(text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as output:
+        result = subprocess.run([NGSPICE, "-b", deck.name], cwd=workdir, stdout=output,
+                                stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    if not log.exists():
+        raise ParameterError("%s: ngspice left no log" % name)
+    output_text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise ParameterError("%s: ngspice exited with %d (%s)" % (name, result.returncode, log))
+    check_log(name, output_text)
+    return output_text, cpu
+
+
+def rows(text, keyword, width):
+    """Every echoed line that starts with keyword, as lists of width words after it."""
+    found = []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] != keyword:
+            continue
+        if len(words) != width + 1:
+            raise ParameterError("garbled line in the simulation log: %r" % line)
+        found.append(words[1:])
+    return found
+
+
+def numbers(words):
+    try:
+        values = [float(word) for word in words]
+    except ValueError:
+        raise ParameterError("garbled values in the simulation log: %r" % " ".join(words))
+    if not all(math.isfinite(value) for value in values):
+        raise ParameterError("non-finite values in the simulation log: %r" % " ".join(words))
+    return values
+
+
+def one_row(text, keyword, width):
+    found = rows(text, keyword, width)
+    if len(found) != 1:
+        raise ParameterError("expected one %s line in the log, found %d" % (keyword, len(found)))
+    return numbers(found[0])
+
+
+def side_rows(text, keyword, width):
+    found = {}
+    for words in rows(text, keyword, width):
+        if words[0] not in SIDES or words[0] in found:
+            raise ParameterError("unexpected %s line for side %r" % (keyword, words[0]))
+        found[words[0]] = numbers(words[1:])
+    if sorted(found) != sorted(SIDES):
+        raise ParameterError("%s lines for sides %s only" % (keyword, sorted(found)))
+    return found
+
+
+def indexed_rows(text, keyword, width, count):
+    found = {}
+    for words in rows(text, keyword, width):
+        values = numbers(words)
+        if values[0] in found or values[0] != int(values[0]):
+            raise ParameterError("repeated or unnumbered %s line: %r" % (keyword, " ".join(words)))
+        found[int(values[0])] = values[1:]
+    if sorted(found) != list(range(count)):
+        raise ParameterError("%d of %d %s lines in the log" % (len(found), count, keyword))
+    return np.array([found[k] for k in range(count)])
+
+
+# fitting
+
+def fit_polynomial(x, y, degree):
+    """Least-squares coefficients, lowest order first."""
+    x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
+    if x.shape != y.shape or len(x) < degree + 1:
+        raise ParameterError("%d points cannot fit a polynomial of degree %d" % (len(x), degree))
+    scale = np.max(np.abs(x))
+    if scale <= 0 or len(np.unique(x)) < degree + 1:
+        raise ParameterError("the points do not spread enough for degree %d" % degree)
+    basis = np.vander(x / scale, degree + 1, increasing=True)
+    coefficients, _, rank, _ = np.linalg.lstsq(basis, y, rcond=None)
+    if rank < degree + 1:
+        raise ParameterError("the fit of degree %d is singular" % degree)
+    return coefficients / scale ** np.arange(degree + 1)
+
+
+def largest_magnitude(values):
+    """The value of largest magnitude, with its sign."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise ParameterError("no values to pick the largest from")
+    return float(values[np.argmax(np.abs(values))])
+
+
+def amplifier_fit(left, fine):
+    """Gain, cubic term, offset and even term of the residue amplifier.
+
+    fine = a0 + a1 r + a2 r^2 + a3 r^3 gives gain a1, cubic term a3/a1 and the offset a0/a1
+    referred to the left node.
+    """
+    a0, a1, a2, a3 = fit_polynomial(left, fine, 3)
+    if a1 <= 0:
+        raise ParameterError("residue gain %.4g is not positive: the fine node must get plus "
+                             "eight times the residue" % a1)
+    return {"gain": a1, "gain3": a3 / a1, "offset": a0 / a1, "gain2": a2 / a1}
+
+
+def settling_error(normal, settled):
+    if settled == 0:
+        raise ParameterError("the settled output is zero, so no settling error can be taken")
+    return 1.0 - normal / settled
+
+
+def threshold(inputs, decisions):
+    """Comparator threshold between the highest input that gave 0 and the lowest that gave 1."""
+    inputs = np.asarray(inputs, dtype=float)
+    decisions = np.asarray(decisions, dtype=float)
+    if inputs.shape != decisions.shape or not np.all(np.isin(decisions, (0.0, 1.0))):
+        raise ParameterError("comparator decisions must be 0 or 1, one for each input")
+    low, high = inputs[decisions == 0], inputs[decisions == 1]
+    if low.size == 0 or high.size == 0:
+        raise ParameterError("the offset lies outside the searched range: every decision was %d"
+                             % decisions[0])
+    if low.max() >= high.min():
+        raise ParameterError("decisions are not monotonic in the input (0 at %.4g V, 1 at %.4g V)"
+                             % (low.max(), high.min()))
+    return (low.max() + high.min()) / 2, high.min() - low.max()
+
+
+def sine_input(times, amplitude, frequency, start=SINE_START):
+    return amplitude * np.sin(2 * np.pi * frequency * (np.asarray(times) - start))
+
+
+def switch_fit(times, held, reference, amplitude, frequency, sign):
+    """Cubic of the held top plate against the input on one side, the switch's delay behind
+    samp, and the largest residual.
+
+    The top plate lags the input by a fraction of a nanosecond, which adds a term in the
+    input's slope that no polynomial of the input can hold. It is fitted alongside, so that
+    it does not leak into the cubic, and the model leaves it out, since a fixed delay only
+    shifts the sampling instant.
+    """
+    x = sign * sine_input(times, amplitude, frequency)
+    slope = sign * amplitude * np.cos(2 * np.pi * frequency * (np.asarray(times) - SINE_START))
+    y = np.asarray(held, dtype=float) - np.asarray(reference, dtype=float)
+    if len(x) < 6:
+        raise ParameterError("%d sampling instants cannot fit a cubic and a delay" % len(x))
+    scale = amplitude
+    basis = np.column_stack([np.vander(x / scale, 4, increasing=True), slope / scale])
+    coefficients, _, rank, _ = np.linalg.lstsq(basis, y, rcond=None)
+    if rank < 5:
+        raise ParameterError("the sampling instants do not spread over the sine")
+    residual = y - basis @ coefficients
+    k = coefficients[:4] / scale ** np.arange(4)
+    delay = -coefficients[4] / (k[1] * amplitude * 2 * np.pi * frequency)
+    return k, delay, largest_magnitude(residual)
+
+
+def kt_noise(temp_k, capacitance):
+    """rms kT/C noise of one side, V."""
+    if capacitance <= 0:
+        raise ParameterError("capacitance %.4g F is not positive" % capacitance)
+    return math.sqrt(BOLTZMANN * temp_k / capacitance)
+
+
+def differential(p, n):
+    return math.sqrt(p * p + n * n)
+
+
+def noise_terms(temp_k, caps, gain, amp_output_noise, cmp_noise):
+    """Noise estimates, differential and referred to the input, V rms."""
+    sample, split, reset = [], [], []
+    for side in SIDES:
+        left, fine = caps["left_total_" + side], caps["fine_total_" + side]
+        sample.append(kt_noise(temp_k, left + fine))
+        # the split switch's kT/C on the left-fine difference, seen by the left node
+        split.append(math.sqrt(BOLTZMANN * temp_k * fine / (left * (left + fine))))
+        # charge kT C left on the summing node, out through Cfb, back through the gain
+        reset.append(math.sqrt(BOLTZMANN * temp_k * caps["summing_" + side])
+                     / (caps["c_fb_" + side] * gain))
+    return {
+        "sample": differential(*sample),
+        "split": differential(*split),
+        "reset": differential(*reset),
+        "amp": amp_output_noise / gain,
+        "comparator": cmp_noise / gain,
+    }
+
+
+# the parameter runs
+
+def group(values, side, bit):
+    """A group's capacitance as the converter moves it: its own bottom plate goes one way and
+    the other side's the other way, so the other side's coupling counts negatively."""
+    own, other = values["b%d%s" % (bit, side)], values["b%d%s" % (bit, "n" if side == "p" else "p")]
+    return own - other
+
+
+def capacitance_results(text):
+    """Groups, dummies and node totals of each side, F.
+
+    Each node's total gets its coupling to the other side once more, because the two sides
+    move in antiphase while converting.
+    """
+    caps = {}
+    left_bits, fine_bits = (9, 8), range(7, -1, -1)
+    left_names = ["b%d%s" % (bit, side) for bit in left_bits for side in SIDES]
+    fine_names = ["b%d%s" % (bit, side) for bit in fine_bits for side in SIDES]
+    left = side_rows(text, "cap_left", 3 + len(left_names) + 1)
+    fine = side_rows(text, "cap_fine", 3 + len(fine_names) + 1)
+    for side in SIDES:
+        for node, rows_of_side, names, bits, dummy in (("left", left, left_names, left_bits, "dum"),
+                                                       ("fine", fine, fine_names, fine_bits, "fd")):
+            total, to_other, to_vcm, *couplings = rows_of_side[side]
+            values = dict(zip(names, couplings))
+            groups = 0.0
+            for bit in bits:
+                caps["c_b%d_%s" % (bit, side)] = group(values, side, bit)
+                groups += caps["c_b%d_%s" % (bit, side)]
+            caps["c_%s_%s" % (dummy, side)] = to_vcm
+            caps["%s_total_%s" % (node, side)] = total + to_other
+            caps["c_%s_%s" % (node, side)] = total + to_other - groups - to_vcm
+    caps["c_fb_p"], caps["c_fb_n"] = one_row(text, "cap_feedback", 2)
+    caps["summing_p"], caps["summing_n"] = one_row(text, "cap_summing", 2)
+    for name, value in caps.items():
+        if value <= 0:
+            raise ParameterError("%s = %.4g F is not positive" % (name, value))
+    return caps
+
+
+def comparator_noise_results(text):
+    gain, noise = one_row(text, "cmp_noise", 2)
+    if gain <= 0 or noise <= 0:
+        raise ParameterError("comparator noise %.4g V over a gain of %.4g" % (noise, gain))
+    return {"cmp_preamp_gain": gain, "cmp_noise_v": noise}
+
+
+def amplifier_results(text):
+    frames = indexed_rows(text, "amp_frame", 4, WARM_UP_FRAMES + len(RESIDUES))
+    data = frames[WARM_UP_FRAMES:]
+    fit = amplifier_fit(data[:, 0], data[:, 1])
+    normal, settled = one_row(text, "amp_settle", 2)
+    fit["settle"] = settling_error(normal, settled)
+    fit["output_cm"] = largest_magnitude(data[:, 2])
+    return fit
+
+
+def switch_results(text):
+    amplitude, frequency = one_row(text, "switch_sine", 2)
+    samples = indexed_rows(text, "switch_sample", 5, SWITCH_OPENINGS)
+    times, held_p, held_n, reference = samples.T
+    result = {"amplitude": amplitude, "frequency": frequency}
+    residuals = []
+    for side, held, sign in (("p", held_p, 1), ("n", held_n, -1)):
+        coefficients, delay, residual = switch_fit(times, held, reference, amplitude, frequency, sign)
+        for order, value in enumerate(coefficients):
+            result["sw_k%d_%s" % (order, side)] = value
+        result["delay_" + side] = delay
+        residuals.append(residual)
+    result["residual"] = largest_magnitude(residuals)
+    return result
+
+
+def offset_results(text):
+    searches = rows(text, "cmp_search", 4)
+    if len(searches) != OFFSET_RUNS:
+        raise ParameterError("%d of %d comparator search runs in the log" % (len(searches), OFFSET_RUNS))
+    values = np.array([numbers(words) for words in searches])
+    centre, resolution = threshold(values[:, 2], values[:, 3])
+    return {"offset": -centre, "resolution": resolution}
+
+
+FRONT_END_RUNS = ["capacitance", "amplifier", "amplifier_noise", "switch"]
+COMPARATOR_RUNS = ["comparator_offset", "comparator_noise"]
+RUNS = FRONT_END_RUNS + COMPARATOR_RUNS
+
+
+def same_draw(logs):
+    """The front-end decks must have drawn the same mismatch sample, and so must the
+    comparator's own decks."""
+    for names, keyword, width in ((FRONT_END_RUNS, "draw", 2), (COMPARATOR_RUNS, "draw_comparator", 1)):
+        draws = {name: tuple(one_row(logs[name], keyword, width)) for name in names if name in logs}
+        if len(set(draws.values())) > 1:
+            raise ParameterError("the decks drew different mismatch samples: %s" % draws)
+
+
+def run_all(setting, workdir, runs=RUNS):
+    common = {"header": setting["header"], "netlist": setting["netlist"],
+              "front_end": ROOT / "netlist" / "sar_adc.spice",
+              "front_end_blocks": DECKS / "front_end.sp",
+              "supplies": ROOT / "tb" / "converter_supplies.spice",
+              "bottom_plates": ROOT / "tb" / "bottom_plates_vcm.spice"}
+    extra = {"amplifier": amplifier_controls(setting["vcm"]), "switch": switch_controls(),
+             "comparator_offset": offset_controls()}
+    logs, cpu = {}, {}
+    for name in runs:
+        template = (DECKS / ("%s.sp" % name)).read_text()
+        logs[name], cpu[name] = run_deck(name, fill(template, {**common, **extra.get(name, {})}), workdir)
+    same_draw(logs)
+    return logs, cpu
+
+
+def write_parameters(path, parameters, comment):
+    missing = [name for name in PARAMETER_NAMES if name not in parameters]
+    if missing:
+        raise ParameterError("no value for %s" % ", ".join(missing))
+    bad = [name for name in PARAMETER_NAMES if not math.isfinite(parameters[name])]
+    if bad:
+        raise ParameterError("non-finite value for %s" % ", ".join(bad))
+    lines = ["# %s" % line for line in comment]
+    lines += ["%s %.9g" % (name, parameters[name]) for name in PARAMETER_NAMES]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return Path(path)
+
+
+def read_parameters(path):
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        words = line.split()
+        if len(words) != 2:
+            raise ParameterError("garbled parameter line: %r" % line)
+        values[words[0]] = numbers(words[1:])[0]
+    return values
+
+
+def characterise(workdir):
+    """Runs the parameter decks at the corner and sample of the environment.
+
+    Returns the path of the parameter file and a dict of figures in readable units.
+    """
+    setting = environment()
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    logs, cpu = run_all(setting, workdir)
+
+    caps = capacitance_results(logs["capacitance"])
+    comparator = comparator_noise_results(logs["comparator_noise"])
+    amplifier = amplifier_results(logs["amplifier"])
+    amp_output_noise = one_row(logs["amplifier_noise"], "amp_noise", 1)[0]
+    offset = offset_results(logs["comparator_offset"])
+    switch = switch_results(logs["switch"])
+    noise = noise_terms(setting["temp_k"], caps, amplifier["gain"], amp_output_noise,
+                        comparator["cmp_noise_v"])
+
+    parameters = {name: caps[name] for side in SIDES for name in
+                  ["c_b%d_%s" % (bit, side) for bit in BITS]
+                  + ["c_%s_%s" % (part, side) for part in ("dum", "fd", "fb", "left", "fine")]}
+    parameters.update({name: value for name, value in switch.items() if name.startswith("sw_k")})
+    parameters.update({
+        "vref": setting["vref"], "vcm": setting["vcm"], "temp_k": setting["temp_k"],
+        "sw_fin": switch["frequency"],
+        "amp_gain": amplifier["gain"], "amp_gain3": amplifier["gain3"],
+        "amp_offset_v": amplifier["offset"], "amp_settle": amplifier["settle"],
+        "cmp_offset_v": offset["offset"], "cmp_noise_v": comparator["cmp_noise_v"],
+        "noise_sample_v": noise["sample"], "noise_split_v": noise["split"],
+        "noise_amp_v": noise["amp"], "noise_reset_v": noise["reset"],
+    })
+    sample = "mismatch seed %s" % setting["seed"] if setting["seed"] else "no mismatch"
+    comment = ["lucidrange model parameters at corner %s, %s, from measure/model_params.py"
+               % (setting["corner"], sample),
+               "extracted array and schematic blocks; the comparator's offset and noise come from",
+               "the comparator alone, which draws its own mismatch sample",
+               "noise terms are estimates from kT/C and .noise"]
+    path = write_parameters(workdir / "model_params.txt", parameters, comment)
+
+    lsb = full_scale() / 1024
+    total = math.sqrt(sum(value ** 2 for value in noise.values()))
+    figures = {}
+    for name in PARAMETER_NAMES:
+        if name.startswith("c_"):
+            figures[name + "_ff"] = parameters[name] * 1e15
+    for side in SIDES:
+        figures["sw_k0_%s_mv" % side] = parameters["sw_k0_" + side] * 1e3
+        figures["sw_k1_%s" % side] = parameters["sw_k1_" + side]
+        figures["sw_k2_%s_per_v" % side] = parameters["sw_k2_" + side]
+        figures["sw_k3_%s_per_v2" % side] = parameters["sw_k3_" + side]
+    figures.update({
+        "sw_fit_residual_mv": switch["residual"] * 1e3,
+        "sw_delay_p_ps": switch["delay_p"] * 1e12,
+        "sw_delay_n_ps": switch["delay_n"] * 1e12,
+        "sw_fin_mhz": switch["frequency"] / 1e6,
+        "amp_gain": amplifier["gain"],
+        "amp_gain2_per_v": amplifier["gain2"],
+        "amp_gain3_per_v2": amplifier["gain3"],
+        "amp_offset_mv": amplifier["offset"] * 1e3,
+        "amp_settle_pct": amplifier["settle"] * 100,
+        "amp_output_cm_mv": amplifier["output_cm"] * 1e3,
+        "cmp_offset_mv": offset["offset"] * 1e3,
+        "cmp_offset_resolution_mv": offset["resolution"] * 1e3,
+        "cmp_noise_uv": comparator["cmp_noise_v"] * 1e6,
+        "cmp_preamp_gain": comparator["cmp_preamp_gain"],
+    })
+    for part, value in noise.items():
+        figures["noise_%s_uv" % part] = value * 1e6
+    figures["noise_total_uv"] = total * 1e6
+    figures["noise_total_lsb"] = total / lsb
+    for name, value in cpu.items():
+        figures["cpu_%s_s" % name] = value
+    figures["cpu_total_s"] = sum(cpu.values())
+    return path, figures
+
+
+def budget_lines(figures, lsb):
+    lines = ["noise budget, input-referred and differential (estimate from kT/C and .noise):"]
+    for part in ("sample", "split", "amp", "reset", "comparator"):
+        value = figures["noise_%s_uv" % part]
+        lines.append("  %-10s %7.1f uV  %6.3f LSB" % (part, value, value * 1e-6 / lsb))
+    lines.append("  %-10s %7.1f uV  %6.3f LSB  (plan %.0f uV)" % (
+        "total", figures["noise_total_uv"], figures["noise_total_lsb"], NOISE_PLAN_V * 1e6))
+    return lines
+
+
+def main():
+    workdir = Path(os.environ.get("SIGNOFF_DIR") or ".").resolve()
+    try:
+        path, figures = characterise(workdir)
+        lsb = full_scale() / 1024
+    except (OSError, ParameterError) as error:
+        print("model_params: %s" % error, file=sys.stderr)
+        return 1
+    print("model_params: wrote %s" % path)
+    for line in budget_lines(figures, lsb):
+        print(line)
+    for name, value in figures.items():
+        print("%s = %.6g" % (name, value))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
