@@ -66,10 +66,14 @@ layout:
 extract: layout
 	signoff extract signoff/cdac.toml cdac
 
-# not built yet: each stands in signoff/pending
-sndr datasheet:
-	@echo "make $@: not built yet (see signoff/pending)" >&2
-	@exit 1
+# the model's 4096-point FFT at one corner, with its parameter runs
+SAMPLES ?= 0
+sndr: rtl layout
+	signoff sim $(CONFIG) model_fft --corner $(CORNER) --samples $(SAMPLES)
+
+# from the last `signoff run` of $(CONFIG)
+datasheet:
+	$(PYTHON) doc/datasheet.py --run build/signoff/sar_adc --out doc
 
 clean:
 	rm -rf build
