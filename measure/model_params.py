@@ -24,18 +24,32 @@ CONTROL_DELAY = 0.5e-9
 EDGE = 0.1e-9
 
 # residue amplifier run
-WARM_UP_FRAMES = 3
+WARM_UP_FRAMES = 2
 RESIDUES = [16e-3, -16e-3, 40e-3, -40e-3]
+PLOTTED_FRAME = WARM_UP_FRAMES + 2
+SETTLING_ROWS = 181
+WAVEFORM = "amplifier_window.txt"
 LONG_RESIDUE = 40e-3
 WINDOW = 2.5 * CLOCK
-WINDOW_RATIO = 4
+WINDOW_RATIO = 2
 
-# sampling switch run
-SWITCH_PERIOD = 50e-9
-SWITCH_ON = 25e-9
-SWITCH_OPENINGS = 8
-SWITCH_FIN = 2.45e6
+# sampled charge run, times within each opening's frame
+CHARGE_PERIOD = 64e-9
+CHARGE_OPENINGS = 12
+SAMPLE_FIN = 2.45e6
 SINE_START = 20e-9
+SAMPLE_END = 25e-9
+COARSE_MOVE = 27e-9
+HELD_READ = 31e-9
+TOP_STEP = 31.5e-9
+TOP_READ = 35.5e-9
+SPLIT_OPEN = 36e-9
+FINE_BEFORE = 40e-9
+FINE_STEP = 40.5e-9
+FINE_READ = 44.5e-9
+COARSE_BITS = range(9, 3, -1)
+TOP_STEP_BIT = 3
+FINE_STEP_BIT = 2
 
 # comparator offset run
 OFFSET_RANGE = 20e-3
@@ -139,15 +153,83 @@ def amplifier_controls(vcm):
         "input_n": levels([(time, vcm - value / 2) for time, value in changes]),
         "stop": seconds(stop), "frames": len(frames), "frames_all": len(frames) + 1,
         "window": seconds(WINDOW - 0.2e-9), "window_ratio": WINDOW_RATIO, "warm_up": WARM_UP_FRAMES,
+        "waveform": WAVEFORM,
     }
 
 
-def switch_controls():
-    samp = [(FIRST_FRAME + k * SWITCH_PERIOD, FIRST_FRAME + k * SWITCH_PERIOD + SWITCH_ON)
-            for k in range(SWITCH_OPENINGS)]
-    stop = samp[-1][1] + 21e-9
-    return {"samp": pulses(samp), "split": pulses([(FIRST_FRAME, stop + 1e-9)]),
-            "stop": seconds(stop), "openings": SWITCH_OPENINGS, "frequency": "%.9g" % SWITCH_FIN}
+def sample_amplitude():
+    """Peak of the -1 dBFS sine on each side, V."""
+    return full_scale() / 4 * 10 ** -0.05
+
+
+def coarse_code(x, scale):
+    """Plate directions of CC5..CC0 that bring a differential sample x back near zero, +1 where
+    the p plate goes to VREF, as a binary search with steps of a quarter of scale and down."""
+    directions = []
+    for bit in COARSE_BITS:
+        direction = -1 if x > 0 else 1
+        directions.append(direction)
+        x += direction * scale / 2 ** (11 - bit)
+    return directions
+
+
+def charge_plan():
+    """Per opening: the planned sampling instant, the coarse plate directions, and the
+    directions of the CF3 step (split on) and the CF2 step (split off), 0 for none.
+
+    Every other opening steps, up and down in turn, so that a slow drift of the nodes drops
+    out of the mean.
+    """
+    plan = []
+    top_steps, fine_steps = [1, -1, 1, -1, 1, -1], [1, -1, -1, 1, 1, -1]
+    for k in range(CHARGE_OPENINGS):
+        start = FIRST_FRAME + k * CHARGE_PERIOD
+        instant = start + SAMPLE_END + EDGE / 2
+        x = 2 * sine_input(instant, sample_amplitude(), SAMPLE_FIN)
+        stepped = k % 2 == 0 and k // 2 < len(top_steps)
+        plan.append({"start": start, "instant": instant, "coarse": coarse_code(x, full_scale()),
+                     "top": top_steps[k // 2] if stepped else 0,
+                     "fine": fine_steps[k // 2] if stepped else 0})
+    return plan
+
+
+def plate_levels(moves):
+    """PWL points of a bottom plate that starts on VCM and goes to each (time, direction), 0
+    for VCM, with 100 ps edges."""
+    if not moves:
+        return "0 {vcm}"
+    names = {1: "{vref}", 0: "{vcm}", -1: "0"}
+    points, now = ["0 {vcm}"], 0
+    for time, direction in moves:
+        points += ["%s %s" % (seconds(time), names[now]), "%s %s" % (seconds(time + EDGE), names[direction])]
+        now = direction
+    return " ".join(points)
+
+
+def charge_controls(plan):
+    samp = [(opening["start"], opening["start"] + SAMPLE_END) for opening in plan]
+    split = [(opening["start"], opening["start"] + SPLIT_OPEN) for opening in plan]
+    controls = {"samp": pulses(samp), "split": pulses(split),
+                "stop": seconds(plan[-1]["start"] + FINE_READ + 1e-9),
+                "openings": len(plan), "frequency": "%.9g" % SAMPLE_FIN,
+                "first": seconds(plan[0]["start"]), "period": seconds(CHARGE_PERIOD),
+                "held": seconds(HELD_READ), "top": seconds(TOP_READ),
+                "fine_before": seconds(FINE_BEFORE), "fine": seconds(FINE_READ)}
+    for side, sign in (("p", 1), ("n", -1)):
+        for bit in list(COARSE_BITS) + [TOP_STEP_BIT, FINE_STEP_BIT]:
+            # each plate returns to VCM as the next opening starts
+            moves = []
+            for opening in plan:
+                if bit == TOP_STEP_BIT:
+                    time, direction = opening["start"] + TOP_STEP, opening["top"]
+                elif bit == FINE_STEP_BIT:
+                    time, direction = opening["start"] + FINE_STEP, opening["fine"]
+                else:
+                    time, direction = opening["start"] + COARSE_MOVE, opening["coarse"][9 - bit]
+                if direction != 0:
+                    moves += [(time, sign * direction), (opening["start"] + CHARGE_PERIOD, 0)]
+            controls["b%s%d" % (side, bit)] = plate_levels(moves)
+    return controls
 
 
 def offset_controls():
@@ -299,6 +381,15 @@ def sine_input(times, amplitude, frequency, start=SINE_START):
     return amplitude * np.sin(2 * np.pi * frequency * (np.asarray(times) - start))
 
 
+def window_rows(times, values, start, stop, count=SETTLING_ROWS):
+    """The waveform on an even grid from start to stop, count rows of time and value."""
+    times, values = np.asarray(times, dtype=float), np.asarray(values, dtype=float)
+    if times.size < 2 or np.any(np.diff(times) < 0) or not times[0] <= start < stop <= times[-1]:
+        raise ParameterError("the waveform does not cover %.4g s to %.4g s" % (start, stop))
+    grid = np.linspace(start, stop, count)
+    return np.column_stack([grid, np.interp(grid, times, values)])
+
+
 def switch_fit(times, held, reference, amplitude, frequency, sign):
     """Cubic of the held top plate against the input on one side, the switch's delay behind
     samp, and the largest residual.
@@ -403,6 +494,22 @@ def comparator_noise_results(text):
     return {"cmp_preamp_gain": gain, "cmp_noise_v": noise}
 
 
+def write_settling(path, text, waveform):
+    """One amplification window of the fine node, from the split's opening to 5 ns after SW2
+    opens, for the datasheet."""
+    windows = indexed_rows(text, "amp_window", 3, WARM_UP_FRAMES + len(RESIDUES))
+    t_split, t_open = windows[PLOTTED_FRAME]
+    try:
+        data = np.loadtxt(waveform, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ParameterError("unreadable amplifier waveform %s: %s" % (waveform, error))
+    if data.shape[1] != 2:
+        raise ParameterError("%s holds %d columns, not time and value" % (waveform, data.shape[1]))
+    window = window_rows(data[:, 0], data[:, 1], t_split, t_open + 5e-9)
+    np.savetxt(path, window, fmt="%.6e")
+    return Path(path)
+
+
 def amplifier_results(text):
     frames = indexed_rows(text, "amp_frame", 4, WARM_UP_FRAMES + len(RESIDUES))
     data = frames[WARM_UP_FRAMES:]
@@ -413,19 +520,76 @@ def amplifier_results(text):
     return fit
 
 
-def switch_results(text):
-    amplitude, frequency = one_row(text, "switch_sine", 2)
-    samples = indexed_rows(text, "switch_sample", 5, SWITCH_OPENINGS)
+def plate_step(direction, vref, vcm):
+    """A bottom plate's move from VCM, V."""
+    return (vref if direction > 0 else 0.0) - vcm
+
+
+def effective_total(group, plate, top):
+    """Node total from a group's plate steps and the node's steps, F, and the largest
+    relative deviation of a single step from it. A zero plate step is an opening without."""
+    plate, top = np.asarray(plate, dtype=float), np.asarray(top, dtype=float)
+    top = top[plate != 0]
+    plate = plate[plate != 0]
+    if plate.size < 2 or np.sum(plate > 0) != np.sum(plate < 0):
+        raise ParameterError("the plate steps must go up and down equally often")
+    if np.any(plate * top <= 0) or np.any(np.abs(top) < 1e-4):
+        raise ParameterError("a top-plate step is missing or has the wrong sign: %s"
+                             % " ".join("%.4g" % value for value in top))
+    single = group * plate / top
+    total = float(np.mean(single))
+    return total, largest_magnitude(single / total - 1)
+
+
+def charge_results(text, caps, plan, vref, vcm):
+    """Top-plate and fine-node totals, and the cubic of the equivalent sampled voltage.
+
+    The model moves a floating top plate by C dV / C_total from the sampled voltage. We
+    measure C_total per side from small steps near VCM, then take back from each read top
+    plate what the coarse plates moved on that total. What is left is the sampled voltage
+    the model needs, with every nonlinear charge of the real top plate folded in.
+    """
+    amplitude, frequency = one_row(text, "charge_sine", 2)
+    samples = indexed_rows(text, "charge_sample", 5, len(plan))
+    steps = indexed_rows(text, "charge_step", 5, len(plan))
     times, held_p, held_n, reference = samples.T
     result = {"amplitude": amplitude, "frequency": frequency}
-    residuals = []
-    for side, held, sign in (("p", held_p, 1), ("n", held_n, -1)):
-        coefficients, delay, residual = switch_fit(times, held, reference, amplitude, frequency, sign)
+    residuals, spreads = [], []
+    for column, (side, held, sign) in enumerate((("p", held_p, 1), ("n", held_n, -1))):
+        top_plate = [plate_step(sign * opening["top"], vref, vcm) if opening["top"] else 0.0
+                     for opening in plan]
+        fine_plate = [plate_step(sign * opening["fine"], vref, vcm) if opening["fine"] else 0.0
+                      for opening in plan]
+        top, top_spread = effective_total(caps["c_b%d_%s" % (TOP_STEP_BIT, side)], top_plate,
+                                          steps[:, column])
+        fine, fine_spread = effective_total(caps["c_b%d_%s" % (FINE_STEP_BIT, side)], fine_plate,
+                                            steps[:, 2 + column])
+        spreads += [top_spread, fine_spread]
+
+        moved = np.array([sum(caps["c_b%d_%s" % (bit, side)]
+                              * plate_step(sign * direction, vref, vcm)
+                              for bit, direction in zip(COARSE_BITS, opening["coarse"]))
+                          for opening in plan])
+        equivalent = held - moved / top
+        coefficients, delay, residual = switch_fit(times, equivalent, reference, amplitude,
+                                                   frequency, sign)
         for order, value in enumerate(coefficients):
             result["sw_k%d_%s" % (order, side)] = value
         result["delay_" + side] = delay
         residuals.append(residual)
+        result["top_total_" + side] = top
+        result["fine_total_" + side] = fine
+        result["left_total_" + side] = top - fine
+        result["c_left_" + side] = (top - fine - caps["c_b9_" + side] - caps["c_b8_" + side]
+                                    - caps["c_dum_" + side])
+        result["c_fine_" + side] = fine - caps["c_fd_" + side] - sum(
+            caps["c_b%d_%s" % (bit, side)] for bit in range(7, -1, -1))
+        result["residue_" + side] = largest_magnitude(held - reference)
+    for name in ("c_left_p", "c_left_n", "c_fine_p", "c_fine_n"):
+        if result[name] <= 0:
+            raise ParameterError("%s = %.4g F from the plate steps is not positive" % (name, result[name]))
     result["residual"] = largest_magnitude(residuals)
+    result["step_spread"] = largest_magnitude(spreads)
     return result
 
 
@@ -438,7 +602,7 @@ def offset_results(text):
     return {"offset": -centre, "resolution": resolution}
 
 
-FRONT_END_RUNS = ["capacitance", "amplifier", "amplifier_noise", "switch"]
+FRONT_END_RUNS = ["capacitance", "amplifier", "amplifier_noise", "charge"]
 COMPARATOR_RUNS = ["comparator_offset", "comparator_noise"]
 RUNS = FRONT_END_RUNS + COMPARATOR_RUNS
 
@@ -458,8 +622,9 @@ def run_all(setting, workdir, runs=RUNS):
               "front_end_blocks": DECKS / "front_end.sp",
               "supplies": ROOT / "tb" / "converter_supplies.spice",
               "bottom_plates": ROOT / "tb" / "bottom_plates_vcm.spice"}
-    extra = {"amplifier": amplifier_controls(setting["vcm"]), "switch": switch_controls(),
+    extra = {"amplifier": amplifier_controls(setting["vcm"]), "charge": charge_controls(charge_plan()),
              "comparator_offset": offset_controls()}
+    (workdir / WAVEFORM).unlink(missing_ok=True)
     logs, cpu = {}, {}
     for name in runs:
         template = (DECKS / ("%s.sp" % name)).read_text()
@@ -503,23 +668,29 @@ def characterise(workdir):
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     logs, cpu = run_all(setting, workdir)
+    return evaluate(logs, cpu, setting, workdir)
 
+
+def evaluate(logs, cpu, setting, workdir):
+    """The parameter file and the figures from the logs of every run."""
     caps = capacitance_results(logs["capacitance"])
     comparator = comparator_noise_results(logs["comparator_noise"])
     amplifier = amplifier_results(logs["amplifier"])
     amp_output_noise = one_row(logs["amplifier_noise"], "amp_noise", 1)[0]
     offset = offset_results(logs["comparator_offset"])
-    switch = switch_results(logs["switch"])
-    noise = noise_terms(setting["temp_k"], caps, amplifier["gain"], amp_output_noise,
+    charge = charge_results(logs["charge"], caps, charge_plan(), setting["vref"], setting["vcm"])
+    noise = noise_terms(setting["temp_k"], {**caps, **charge}, amplifier["gain"], amp_output_noise,
                         comparator["cmp_noise_v"])
+    write_settling(workdir / "amp_settling.txt", logs["amplifier"], workdir / WAVEFORM)
 
     parameters = {name: caps[name] for side in SIDES for name in
                   ["c_b%d_%s" % (bit, side) for bit in BITS]
-                  + ["c_%s_%s" % (part, side) for part in ("dum", "fd", "fb", "left", "fine")]}
-    parameters.update({name: value for name, value in switch.items() if name.startswith("sw_k")})
+                  + ["c_%s_%s" % (part, side) for part in ("dum", "fd", "fb")]}
+    parameters.update({name: value for name, value in charge.items()
+                       if name.startswith(("sw_k", "c_left_", "c_fine_"))})
     parameters.update({
         "vref": setting["vref"], "vcm": setting["vcm"], "temp_k": setting["temp_k"],
-        "sw_fin": switch["frequency"],
+        "sw_fin": charge["frequency"],
         "amp_gain": amplifier["gain"], "amp_gain3": amplifier["gain3"],
         "amp_offset_v": amplifier["offset"], "amp_settle": amplifier["settle"],
         "cmp_offset_v": offset["offset"], "cmp_noise_v": comparator["cmp_noise_v"],
@@ -529,7 +700,8 @@ def characterise(workdir):
     sample = "mismatch seed %s" % setting["seed"] if setting["seed"] else "no mismatch"
     comment = ["lucidrange model parameters at corner %s, %s, from measure/model_params.py"
                % (setting["corner"], sample),
-               "extracted array and schematic blocks; the comparator's offset and noise come from",
+               "extracted array and schematic blocks; groups from .ac, node totals and the sampled",
+               "voltage from plate steps in a transient; the comparator's offset and noise come from",
                "the comparator alone, which draws its own mismatch sample",
                "noise terms are estimates from kT/C and .noise"]
     path = write_parameters(workdir / "model_params.txt", parameters, comment)
@@ -541,15 +713,21 @@ def characterise(workdir):
         if name.startswith("c_"):
             figures[name + "_ff"] = parameters[name] * 1e15
     for side in SIDES:
+        figures["top_total_%s_ff" % side] = charge["top_total_" + side] * 1e15
+        figures["top_total_ac_%s_ff" % side] = (caps["left_total_" + side] + caps["fine_total_" + side]) * 1e15
+        figures["fine_total_%s_ff" % side] = charge["fine_total_" + side] * 1e15
+        figures["fine_total_ac_%s_ff" % side] = caps["fine_total_" + side] * 1e15
+    figures["plate_step_spread_pct"] = charge["step_spread"] * 100
+    for side in SIDES:
         figures["sw_k0_%s_mv" % side] = parameters["sw_k0_" + side] * 1e3
         figures["sw_k1_%s" % side] = parameters["sw_k1_" + side]
         figures["sw_k2_%s_per_v" % side] = parameters["sw_k2_" + side]
         figures["sw_k3_%s_per_v2" % side] = parameters["sw_k3_" + side]
     figures.update({
-        "sw_fit_residual_mv": switch["residual"] * 1e3,
-        "sw_delay_p_ps": switch["delay_p"] * 1e12,
-        "sw_delay_n_ps": switch["delay_n"] * 1e12,
-        "sw_fin_mhz": switch["frequency"] / 1e6,
+        "sw_fit_residual_mv": charge["residual"] * 1e3,
+        "sw_delay_p_ps": charge["delay_p"] * 1e12,
+        "sw_delay_n_ps": charge["delay_n"] * 1e12,
+        "sw_fin_mhz": charge["frequency"] / 1e6,
         "amp_gain": amplifier["gain"],
         "amp_gain2_per_v": amplifier["gain2"],
         "amp_gain3_per_v2": amplifier["gain3"],

@@ -101,6 +101,108 @@ def test_switch_fit_needs_the_instants():
         model_params.switch_fit(times, np.zeros(5), np.zeros(5), 0.305, 2.45e6, 1)
 
 
+# sampled charge run
+
+@pytest.mark.parametrize("x", np.linspace(-0.68, 0.68, 41))
+def test_coarse_code_returns_near_zero(x):
+    scale = 1.37
+    directions = model_params.coarse_code(x, scale)
+    left = x + sum(d * scale / 2 ** (11 - bit) for d, bit in zip(directions, model_params.COARSE_BITS))
+    assert len(directions) == 6
+    assert abs(left) <= scale / 128 + 1e-12
+
+
+def test_charge_plan_spreads_and_balances():
+    plan = model_params.charge_plan()
+    assert len(plan) >= 12
+    x = model_params.sine_input([opening["instant"] for opening in plan],
+                                model_params.sample_amplitude(), model_params.SAMPLE_FIN)
+    amplitude = model_params.sample_amplitude()
+    assert x.max() > 0.95 * amplitude and x.min() < -0.95 * amplitude
+    for name in ("top", "fine"):
+        directions = [opening[name] for opening in plan]
+        assert directions.count(1) == directions.count(-1) >= 2
+
+
+def test_charge_deck_gets_every_marker():
+    common = {name: "x" for name in ("header", "netlist", "front_end_blocks", "supplies")}
+    template = (model_params.DECKS / "charge.sp").read_text()
+    deck = model_params.fill(template, {**common, **model_params.charge_controls(model_params.charge_plan())})
+    assert "@" not in deck.replace("@n.", "")
+
+
+CAPS = {"c_b%d_%s" % (bit, side): value for side in ("p", "n") for bit, value in
+        zip(range(9, -1, -1), [640e-15, 320e-15, 160e-15, 80e-15, 40e-15, 20e-15, 53e-15, 27e-15, 13e-15, 6.7e-15])}
+CAPS.update({"c_dum_p": 70e-15, "c_dum_n": 58e-15, "c_fd_p": 123e-15, "c_fd_n": 122e-15})
+
+
+def charge_log(totals, fine_totals, k, delay=0.4e-9, vref=1.0, vcm=0.5, caps=CAPS):
+    """Log of a linear top plate with the given totals and sampled-voltage cubic."""
+    plan = model_params.charge_plan()
+    amplitude, frequency = model_params.sample_amplitude(), model_params.SAMPLE_FIN
+    lines = ["charge_sine %.9g %.9g" % (amplitude, frequency)]
+    for index, opening in enumerate(plan):
+        instant = opening["instant"]
+        held, top, fine = [], [], []
+        for side, sign in (("p", 1), ("n", -1)):
+            x = sign * model_params.sine_input(instant - delay, amplitude, frequency)
+            sampled = vcm + k[0] + k[1] * x + k[2] * x ** 2 + k[3] * x ** 3
+            moved = sum(caps["c_b%d_%s" % (bit, side)] * model_params.plate_step(sign * d, vref, vcm)
+                        for bit, d in zip(model_params.COARSE_BITS, opening["coarse"]))
+            held.append(sampled + moved / totals[side])
+            top.append(caps["c_b3_" + side] * model_params.plate_step(sign * opening["top"], vref, vcm)
+                       / totals[side] if opening["top"] else 0.0)
+            fine.append(caps["c_b2_" + side] * model_params.plate_step(sign * opening["fine"], vref, vcm)
+                        / fine_totals[side] if opening["fine"] else 0.0)
+        lines.append("charge_sample %d %.12g %.12g %.12g %.12g" % (index, instant, held[0], held[1], vcm))
+        lines.append("charge_step %d %.12g %.12g %.12g %.12g" % (index, top[0], top[1], fine[0], fine[1]))
+    return "\n".join(lines) + "\n", plan
+
+
+def test_charge_results_recover_the_top_plate():
+    totals, fine_totals = {"p": 1.91e-12, "n": 1.92e-12}, {"p": 632e-15, "n": 637e-15}
+    k = [11e-3, 0.98, 1e-3, 2e-3]
+    text, plan = charge_log(totals, fine_totals, k)
+    result = model_params.charge_results(text, CAPS, plan, 1.0, 0.5)
+    for side in ("p", "n"):
+        assert result["top_total_" + side] == pytest.approx(totals[side], rel=1e-6)
+        assert result["fine_total_" + side] == pytest.approx(fine_totals[side], rel=1e-6)
+        assert result["c_left_" + side] == pytest.approx(
+            totals[side] - fine_totals[side] - 960e-15 - CAPS["c_dum_" + side], rel=1e-6)
+        assert result["c_fine_" + side] == pytest.approx(
+            fine_totals[side] - 399.7e-15 - CAPS["c_fd_" + side], rel=1e-6)
+        coefficients = [result["sw_k%d_%s" % (order, side)] for order in range(4)]
+        assert coefficients == pytest.approx(k, rel=1e-3, abs=1e-5)
+        assert result["delay_" + side] == pytest.approx(0.4e-9, abs=5e-12)
+    assert abs(result["residual"]) < 1e-5
+    assert abs(result["step_spread"]) < 1e-6
+
+
+def test_charge_results_reject_a_wrong_step():
+    text, plan = charge_log({"p": 1.91e-12, "n": 1.92e-12}, {"p": 632e-15, "n": 637e-15}, [0, 1, 0, 0])
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words[0] == "charge_step" and float(words[2]) != 0:
+            words[2] = "%.9g" % -float(words[2])
+            lines[index] = " ".join(words)
+            break
+    with pytest.raises(model_params.ParameterError, match="wrong sign"):
+        model_params.charge_results("\n".join(lines), CAPS, plan, 1.0, 0.5)
+
+
+def test_charge_results_need_every_opening():
+    text, plan = charge_log({"p": 1.91e-12, "n": 1.92e-12}, {"p": 632e-15, "n": 637e-15}, [0, 1, 0, 0])
+    text = "\n".join(line for line in text.splitlines() if not line.startswith("charge_sample 3 "))
+    with pytest.raises(model_params.ParameterError, match="charge_sample"):
+        model_params.charge_results(text, CAPS, plan, 1.0, 0.5)
+
+
+def test_unbalanced_steps_fail():
+    with pytest.raises(model_params.ParameterError, match="equally"):
+        model_params.effective_total(10e-15, [0.5, 0.5, -0.5], [5e-3, 5e-3, -5e-3])
+
+
 def test_kt_over_c():
     assert model_params.kt_noise(300.0, 1e-12) == pytest.approx(64.36e-6, rel=1e-3)
     with pytest.raises(model_params.ParameterError):
@@ -190,8 +292,35 @@ def test_amplifier_log_read():
 
 
 def test_amplifier_log_missing_frame_fails():
+    frames = model_params.WARM_UP_FRAMES + len(model_params.RESIDUES) - 1
     with pytest.raises(model_params.ParameterError, match="amp_frame"):
-        model_params.amplifier_results(amplifier_log(frames=6))
+        model_params.amplifier_results(amplifier_log(frames=frames))
+
+
+def settling_log(frames=None):
+    frames = model_params.WARM_UP_FRAMES + len(model_params.RESIDUES) if frames is None else frames
+    lines = ["amp_window %d %.9g %.9g" % (k, 100e-9 + 200e-9 * k, 131e-9 + 200e-9 * k) for k in range(frames)]
+    return "\n".join(lines) + "\n"
+
+
+def test_settling_window_written(tmp_path):
+    times = np.linspace(0, 2e-6, 20001)
+    (tmp_path / "wave.txt").write_text("".join("%.9e %.6e\n" % (t, t * 1e3) for t in times))
+    path = model_params.write_settling(tmp_path / "amp_settling.txt", settling_log(), tmp_path / "wave.txt")
+    data = np.loadtxt(path)
+    frame = model_params.PLOTTED_FRAME
+    assert data.shape == (model_params.SETTLING_ROWS, 2) and len(data) <= 200
+    assert data[0, 0] == pytest.approx(100e-9 + 200e-9 * frame)
+    assert data[-1, 0] == pytest.approx(136e-9 + 200e-9 * frame)
+    assert data[:, 1] == pytest.approx(data[:, 0] * 1e3, rel=1e-6)
+
+
+def test_settling_window_needs_the_waveform(tmp_path):
+    with pytest.raises(model_params.ParameterError, match="waveform"):
+        model_params.write_settling(tmp_path / "a.txt", settling_log(), tmp_path / "missing.txt")
+    (tmp_path / "short.txt").write_text("0 0\n1e-9 0\n")
+    with pytest.raises(model_params.ParameterError, match="does not cover"):
+        model_params.write_settling(tmp_path / "a.txt", settling_log(), tmp_path / "short.txt")
 
 
 def test_amplifier_log_repeated_frame_fails():

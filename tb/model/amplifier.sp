@@ -10,8 +10,10 @@ Model parameters: residue amplifier in the converter's phases, array and compara
 * Phase controls at the controller's timing, 0.55 ns after their clock edges, in 200 ns
 * frames from 50 ns. The comparator stays idle with its clock high and the bottom plates
 * stay on VCM, so each frame amplifies the sampled input itself. The first @warm_up@ frames
-* sample zero, because the SC CMFB takes up to three conversions after the supply ramp
-* (at fast). The last frame amplifies @window_ratio@ times as long.
+* sample zero while the SC CMFB settles after the supply ramp. At fast the output common
+* mode of the first measured frame is then within 0.3 mV of its final value, and the gain
+* is within 0.003 % of a run with three such frames. The last frame amplifies
+* @window_ratio@ times as long.
 vsamp samp_src 0 pwl(@samp@)
 rsamp samp_src samp 50
 vsplit split_src 0 pwl(@split@)
@@ -39,6 +41,10 @@ set num_threads=1
 set numdgt=10
 tran 0.2n @stop@ 0 2n
 
+* fine node for the datasheet's settling plot, cut to one window afterwards
+let fine_diff = v(fine_p) - v(fine_n)
+wrdata @waveform@ fine_diff
+
 * per frame: the left node just before the split opens, the fine node 5 ns after SW2 opens,
 * and the output common mode against VCM just before it opens
 let k = 0
@@ -60,6 +66,7 @@ while k < @frames@
   let fine = fine_p_v - fine_n_v
   let out_cm = (out_p_v + out_n_v)/2 - ref_cm
   echo "amp_frame $&k $&left $&fine $&out_cm"
+  echo "amp_window $&k $&t_split $&t_open"
   let k = k + 1
 end
 
