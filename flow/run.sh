@@ -4,7 +4,7 @@ set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 
-# output folder: the argument, else $SIGNOFF_DIR, never inside the work tree
+# output folder: the argument, else $SIGNOFF_DIR, never among the sources (build/ is fine)
 out=${1:-${SIGNOFF_DIR:-}}
 if [ -z "$out" ]; then
   echo "flow: give an output folder or set SIGNOFF_DIR" >&2
@@ -13,7 +13,8 @@ fi
 mkdir -p "$out"
 out=$(cd "$out" && pwd)
 case "$out/" in
-  "$root"/*) echo "flow: $out is inside the work tree" >&2; exit 2 ;;
+  "$root"/build/*) ;;
+  "$root"/*) echo "flow: $out is among the sources; use a folder under build/ or outside" >&2; exit 2 ;;
 esac
 
 work="$out/orfs"

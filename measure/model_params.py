@@ -258,9 +258,9 @@ def run_deck(name, text, workdir):
     if not log.exists():
         raise ParameterError("%s: ngspice left no log" % name)
     output_text = log.read_text(errors="replace")
+    check_log(name, output_text)
     if result.returncode != 0:
         raise ParameterError("%s: ngspice exited with %d (%s)" % (name, result.returncode, log))
-    check_log(name, output_text)
     return output_text, cpu
 
 
@@ -628,7 +628,15 @@ def run_all(setting, workdir, runs=RUNS):
     logs, cpu = {}, {}
     for name in runs:
         template = (DECKS / ("%s.sp" % name)).read_text()
-        logs[name], cpu[name] = run_deck(name, fill(template, {**common, **extra.get(name, {})}), workdir)
+        values = {**common, **extra.get(name, {}), "integration": ""}
+        try:
+            logs[name], cpu[name] = run_deck(name, fill(template, values), workdir)
+        except ParameterError as error:
+            if "@integration@" not in template or "timestep too small" not in str(error).lower():
+                raise
+            values["integration"] = "method=trap"
+            logs[name], cpu[name] = run_deck(name, fill(template, values), workdir)
+            print("%s: Gear stopped on a too-small time step, repeated with trapezoidal integration" % name)
     same_draw(logs)
     return logs, cpu
 
