@@ -29,7 +29,7 @@ typical, or at slow where the row says so.
 
 | Figure | Limit | typ | slow | fast | mismatch | Bench |
 |---|---|---|---|---|---|---|
-| Ramp code error after endpoint fit | 1 LSB at typ, 1.5 LSB | 0.375 LSB | 0.378 LSB | 0.819 LSB | 0.716 LSB worst of 3 | ramp |
+| Ramp code error after endpoint fit | 1 LSB at typ, 1.5 LSB | 0.375 LSB | 0.378 LSB | 0.625 LSB | 0.501 LSB worst of 3 | ramp |
 | Power from VDD, VREF and VCM | 3 mW | 0.527 mW | 0.503 mW | 0.567 mW | | ramp |
 | Residue gain when SW2 opens | 7.84 to 8.16 | 8.029 | 7.912 | 8.102 | | residue |
 | Amplifier DC gain | 60 dB | 79.5 dB | 81.6 dB | 72.7 dB | | ota_loops |
@@ -47,6 +47,11 @@ typical, or at slow where the row says so.
 | Sampling switch on-resistance spread | 10 % | 13 % (unmet) | 17 % (unmet) | 19 % (unmet) | | switch_ron |
 | Switch abs(Vgs), abs(Vgd), gate to bulk | 1.32 V | | | 1.39, 1.41, 1.39 V (unmet) | | switch_stress |
 | Switch abs(Vds) | 1.6 V | | 1.68 V (unmet) | 1.60 V | | switch_stress |
+| Model against transistors, largest code difference on the ramp | 1 LSB | 0 LSB | 1 LSB | 1 LSB | | model_ramp |
+| SNDR, model, -1 dBFS near Nyquist | 57 dB | | | | 58.47 dB worst of 9 (3 a corner) | model_fft |
+| SFDR, model (stretch 70 dB) | | | | | 68.57 dB worst of 9 | model_fft |
+| Controller bench failures, unknown outputs after reset | 0 | 0, 0 | | | | logic |
+| Routed controller at 80 MHz: setup and hold slack, route violations | 0 ns, 0 ns, 0 | 0.245 ns, 0.176 ns, 0 | | | | flow |
 
 The noise row comes from `signoff sim signoff/sar_adc.toml comparator_noise --corner
 CORNER`, which no row judges. The array's own row, from `signoff run signoff/cdac.toml`,
@@ -68,6 +73,27 @@ from the settled conversions. At ss with bcs passives a reset costs three conver
 `doc/crossings.md`).
 
 What is not met or not built yet is listed, with its reason, in `signoff/pending`.
+`doc/datasheet.md` is generated from the same run by `make datasheet`.
+
+## Model and controller
+
+The real-number model (`model/adc_model.sv`) runs the analog part around the controller's
+own RTL in Icarus. Its parameters come from six short block runs that the model's command
+benches make at the bench's own corner and mismatch sample (`measure/model_params.py`,
+decks in `tb/model/`): each capacitor group on the extracted array, the top-plate totals
+and the sampled charge from plate steps, the residue amplifier's gain, settling and
+offset, and the comparator's offset and noise. The noise terms are estimates from kT/C
+and `.noise`, because ngspice's transient is noiseless, and the characterisation prints
+them with their total (182 uV, 0.136 LSB, at typical). `model_ramp` converts the
+eight-level ramp on the model with its noise off and on the transistors again, and
+`model_fft` converts a coherent 4096-point sine at -1 dBFS and 2.4988 MHz at 5 MS/s.
+`make sndr CORNER=slow` runs it at one corner.
+
+The controller has a self-checking testbench around the model (`tb/logic/`), an Icarus
+reset test, and goes through the stock OpenROAD flow on ihp-sg13g2 with `flow/run.sh`,
+timed at the slow and fast libraries with a 5 % derate and both clock edges. The routed
+controls leave 0.51 to 0.60 ns after their clock edge at typical, which sets the d_cosim
+output delay of the converter benches.
 
 ## Sign-off
 
@@ -88,6 +114,8 @@ make test       # the tests of the measurement code
 ```
 
 `make typical` also draws the array, because every bench simulates its extracted netlist.
+`make sndr CORNER=slow` runs the model's FFT with its parameter runs at one corner, and
+`make datasheet` writes `doc/datasheet.md` and its plots from the last `signoff run`.
 `make corners` repeats the ramp at the slow and fast corners, and `make residue CORNER=slow`
 runs the residue and loop benches. `make layout` draws the array into `build/layout/` with
 Magic, and `make extract` extracts it (capacitance only). `make crossings` runs each block's
@@ -96,7 +124,9 @@ shortest bench at the crossings of the specification's ranges, outside CI, and
 `make test` and then `signoff run` on every configuration in `signoff/`.
 
 The kit is IHP SG13G2 under `PDK_ROOT`, simulated with ngspice 45 and its OSDI models.
-The controller runs in Icarus Verilog through ngspice's d_cosim.
+The controller runs in Icarus Verilog through ngspice's d_cosim, and its flow needs the
+OpenROAD flow scripts under `FLOW_HOME`. The datasheet's plots need matplotlib, which
+`.ci/run` installs with the other Python packages of `requirements.txt`.
 
 ## Ports
 
@@ -138,10 +168,12 @@ whatever skew the control wires have.
 |---|---|
 | netlist/ | one hand-written SPICE subcircuit per block, and `sar_adc.spice` above them |
 | rtl/ | the controller and its d_cosim wrapper |
-| tb/ | ngspice benches |
+| model/ | the real-number model of the analog part and its Icarus testbench |
+| flow/ | the controller's OpenROAD flow script, configuration and constraints |
+| tb/ | ngspice benches, the model's parameter decks and the controller's testbenches |
 | layout/ | the Magic Tcl script that draws the split array |
 | crossings/ | the configuration of the crossings, kept out of CI |
-| measure/ | Python post-processing of the ramp and residue benches |
+| measure/ | Python measurement code: ramp, residue, FFT, model parameters, the model and logic command benches |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | pytest tests of the measurement code, and planted faults |
-| doc/ | design review, design notes, crossings, and the layout picture with its script |
+| doc/ | datasheet and its generator, design review, design notes, crossings, and the layout picture with its script |

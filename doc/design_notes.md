@@ -157,6 +157,19 @@ highest ramp levels then read 0 instead of 1023. The sum now has twelve bits and
 bit 11 and above 1023. A plain Icarus run with the comparator held high and low gives 1023
 and 0.
 
+**Falling-edge controls timed against one edge only.** The first flow script referred the
+output delays to the falling edge alone, so split and amp, which leave on falling edge 8,
+had 7.5 ns of budget. The SDC now gives every output a delay against both edges, so each
+control must leave within 1.25 ns of the edge that launches it. The routed controller
+meets it with 0.25 ns of setup slack at the slow library and 0.18 ns of hold slack at
+the fast one.
+
+**Bridge delay from the routed controller.** The routed controls leave 0.51 to 0.60 ns
+after their clock edge at typical (0.81 to 0.96 ns slow, 0.34 to 0.40 ns fast). The
+d_cosim output delay went from the 400 ps estimate to 450 ps, which puts the latest
+control (amp) at mid-supply 0.60 ns after its edge, and the ramp at typical still reads
+0.375 LSB and 0.527 mW.
+
 ## Array
 
 **Full scale smaller than planned.** The first ramp at typical showed coarse steps of 0.354
@@ -234,3 +247,57 @@ noise budget in LSB, input-referred and differential, at 85 C:
 Quantisation adds 386 uV (0.289 LSB). A -1 dBFS sine is 432 mV rms, so the noise alone
 allows 60.5 dB, and the 57 dB SNDR limit leaves 453 uV (0.34 LSB) for distortion and
 mismatch, against 560 uV in the plan. The 59 dB stretch leaves 261 uV.
+
+## Model
+
+The model (`model/adc_model.sv`) holds each side's top plate as a floating charge. While
+the split is on, a bottom-plate move shifts the whole top plate by C dV over its total,
+and after the split opens the fine node moves alone. The residue amplifier sets the fine
+node to the measured gain times the left node's residue, and the comparator adds its
+offset and noise. `measure/model_params.py` takes the parameters from six short runs at
+the bench's corner and mismatch sample, about 45 s of CPU in all at typical.
+
+| Run | What it gives | CPU at typ |
+|---|---|---|
+| capacitance | each group's capacitance on the extracted array (.ac, 1 MHz) | 8 s |
+| charge | top-plate and fine-node totals from plate steps, and the sampled charge after the coarse plates move | 13 s |
+| amplifier | residue gain, cubic term, offset and settling, two warm-up frames | 11 s |
+| amplifier noise | the amplifier's `.noise`, an estimate | 3 s |
+| comparator offset | bisection over short runs of the comparator alone | 8 s |
+| comparator noise | the preamplifier's `.noise`, an estimate | 0.5 s |
+
+**Node totals from a split-off .ac were 9 % low.** The first parameter file took the
+top-plate totals from an .ac in the coarse search's hold state with the split switch off.
+It gave 1752 fF a side, and the model's full scale came out at 1.474 V against the
+transistors' 1.370 V, so its ramp codes were 35 LSB off at the end levels. A charge step
+on the whole converter showed about 1911 fF with the split on, because the conducting
+split switch and the junctions on the top plate add charge that the split-off .ac does
+not see. The totals now come from plate steps in the time domain, and the model's full
+scale reads 1.370 V at typical.
+
+**Plate steps read 1 to 3 % apart by direction.** After the input switch and after the
+split opens, the top plate drifts in common mode by 0.1 to 0.4 mV over a few ns, so an
+upward step read small and a downward one large. The charge run now steps up and down
+equally often, and refuses an unbalanced set.
+
+**Sampled charge.** The held top-plate voltage alone misses the nonlinear charge that the
+junctions give back when the plates bring the top plate near VCM. The charge run samples
+the -1 dBFS Nyquist sine, moves CC5 to CC0 to the ideal coarse code of each sample and
+reads the top plate there, and the cubic is fitted to the equivalent linear sample. The
+held sample lags the sampling edge by about 440 ps, so the fit also finds that delay,
+which the model leaves out because it only shifts the phase.
+
+**The comparator alone drew another comparator.** ngspice draws mismatch in instance
+order, so the comparator-alone decks drew a different device set from the converter's in
+the same sample. The comparator now stands first in `netlist/sar_adc.spice`, and every
+model deck that needs the converter's draw starts with the front end in that order.
+
+**The amplifier run took 104 s** on the whole converter. Its drivers are replaced by
+100 ohm to VCM (the plates do not move), with KLU, reltol 1e-3 and a 2 ns largest step, so
+it takes 11 s and its gain moves by 0.015 %.
+
+**Noise over the plan.** The amplifier's term is 153 uV against the plan's 70 uV, so the
+estimate is 182 uV (0.136 LSB) against 150 uV. It is the fine node's `.noise` from 1 MHz to
+10 GHz with the loop closed, divided by the gain, which ignores the 30 ns window and so
+reads high.
+
