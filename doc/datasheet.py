@@ -86,7 +86,7 @@ def source(name):
         return "model"
     if name in LOGIC_ROWS:
         return "RTL" if name in ("logic_bench", "logic_reset") else "routed controller"
-    return "transistors, extracted array"
+    return "transistors (extracted array, schematic blocks)"
 
 
 def met(row, value):
@@ -143,6 +143,17 @@ def corner_table():
 
 # plots
 
+def finish(fig, axis, xlabel, ylabel, title, path, legend=True):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_title(title)
+    if legend:
+        axis.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+
+
 def plot_ramp(run, out):
     fig, axis = plt.subplots(figsize=(6, 3.2), dpi=80)
     pattern = re.compile(r"ramp level\s+([-0-9.]+) LSB\s+code\s+(\d+)\s+error\s+([-+0-9.]+) LSB")
@@ -154,13 +165,8 @@ def plot_ramp(run, out):
         axis.plot(*zip(*points), "o", label=corner, markersize=4)
     axis.axhline(1.0, color="grey", linewidth=0.8)
     axis.axhline(-1.0, color="grey", linewidth=0.8)
-    axis.set_xlabel("input level (LSB)")
-    axis.set_ylabel("code error (LSB)")
-    axis.set_title("Eight-level ramp, transistors with the extracted array")
-    axis.legend(fontsize=8)
-    fig.tight_layout()
-    fig.savefig(out / "datasheet_ramp.png")
-    plt.close(fig)
+    finish(fig, axis, "input level (LSB)", "code error (LSB)",
+           "Eight-level ramp, transistors with the extracted array", out / "datasheet_ramp.png")
 
 
 def model_fft_folders(run):
@@ -181,14 +187,10 @@ def plot_spectrum(run, out):
     fig, axis = plt.subplots(figsize=(6, 3.2), dpi=80)
     frequency = np.arange(len(power_db)) * 5.0 / len(codes)
     axis.plot(frequency[1:], power_db[1:], linewidth=0.6)
-    axis.set_xlabel("frequency (MHz)")
-    axis.set_ylabel("dBFS")
     axis.set_ylim(-140, 5)
-    axis.set_title("Model, %s, %d points: SNDR %.1f dB, SFDR %.1f dB" % (
-        folder.name.replace("_", " "), len(codes), result["sndr_db"], result["sfdr_db"]))
-    fig.tight_layout()
-    fig.savefig(out / "datasheet_spectrum.png")
-    plt.close(fig)
+    title = "Model, %s, %d points: SNDR %.1f dB, SFDR %.1f dB" % (
+        folder.name.replace("_", " "), len(codes), result["sndr_db"], result["sfdr_db"])
+    finish(fig, axis, "frequency (MHz)", "dBFS", title, out / "datasheet_spectrum.png", legend=False)
     return folder.name
 
 
@@ -200,13 +202,8 @@ def plot_residue(run, out):
             raise DatasheetError("the %s amplifier waveform is garbled" % corner)
         time_ns = 1e9 * (data[:, 0] - data[0, 0])
         axis.plot(time_ns, 1e3 * data[:, 1], label=corner, linewidth=1)
-    axis.set_xlabel("time from the split opening (ns)")
-    axis.set_ylabel("fine node, differential (mV)")
-    axis.set_title("Residue amplification, schematic amplifier, extracted array")
-    axis.legend(fontsize=8)
-    fig.tight_layout()
-    fig.savefig(out / "datasheet_residue.png")
-    plt.close(fig)
+    finish(fig, axis, "time from the split opening (ns)", "fine node, differential (mV)",
+           "Residue amplification, schematic amplifier, extracted array", out / "datasheet_residue.png")
 
 
 def model_figures(values):

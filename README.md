@@ -63,8 +63,10 @@ by block is in `doc/design_notes.md` (`topplate_account`).
 The differential full scale is 1.370 V (LSB 1.338 mV). The top plate carries about 30
 units of extracted wiring and 15 units of switch, amplifier and comparator load a side,
 which scale the coarse steps to 0.86 of the 1.6 VREF that the capacitor ratios alone would
-give. One ramp run of seventeen conversions takes about 8 minutes on one thread, and the
-whole CI run took 97 minutes of CPU and 19 minutes of wall time on eight cores.
+give. One ramp run of seventeen conversions takes about 8.5 minutes on one thread when
+the machine is otherwise idle. The whole CI run took 170 minutes of CPU and 50 minutes of
+wall time with four of the eight cores busy, which is over the plan's 150 minutes; the
+residue and ramp benches take two thirds of it.
 
 After power-up the first conversion at typical, two at slow and three at fast are lost, so
 the ramp discards three. A reset in mid-conversion loses the conversion that it interrupts,

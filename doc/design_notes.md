@@ -301,3 +301,18 @@ estimate is 182 uV (0.136 LSB) against 150 uV. It is the fine node's `.noise` fr
 10 GHz with the loop closed, divided by the gain, which ignores the 30 ns window and so
 reads high.
 
+
+**A ringing amplifier stopped the run.** With the planted Miller fault, one mismatch
+sample's amplifier run stopped on a too-small time step at the comparator's bias node, so
+the model's bench crashed instead of reporting the fault. The nominal design stops there
+too when the largest step is 1 ns instead of 2 ns. The run is now repeated once with
+trapezoidal integration when Gear stops that way, and under the fault all nine samples
+then finish with SNDR between 39 and 57 dB.
+
+**CI time.** The first CI run with the model took 217 minutes of CPU, because on this
+machine a simulation takes about 1.7 times its CPU time when all eight cores are busy
+(the ramp took 14 minutes instead of 8.5). CI now runs the benches on half the cores,
+and the next run took 170 minutes of CPU and 50 minutes of wall time. That is still over
+the plan's 150 minutes. The residue bench (three runs of thirteen frames) and the six
+ramps take about two thirds of it, the model's transistor ramps an eighth, and the
+model's parameter runs (about 45 s each, 21 times with the fault) most of the rest.
