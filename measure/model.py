@@ -46,14 +46,6 @@ def ramp_deck(root, header, netlist):
     return "\n".join([title, ".include %s" % header, ".include %s" % netlist] + body) + "\n"
 
 
-def deck_lsb(root):
-    text = (root / "tb" / "converter_supplies.spice").read_text()
-    match = re.search(r"^\.param\s+full_scale\s*=\s*([-+0-9.eE]+)\s*$", text, re.M)
-    if not match:
-        raise ModelError("no full_scale in tb/converter_supplies.spice")
-    return float(match[1]) / 1024
-
-
 def transistor_ramp(root, workdir):
     deck = workdir / "ramp.sp"
     log = workdir / "ramp.log"
@@ -90,7 +82,7 @@ def run_ramp(root, workdir):
     print_parameters(figures)
 
     levels, transistor_codes = transistor_ramp(root, workdir)
-    volts = (levels - 512) * deck_lsb(root)
+    volts = (levels - 512) * model_params.full_scale(root) / 1024
 
     # ngspice's transient is noiseless, so the model runs with its noise off here
     model_codes = np.array(model_run.run_ramp(params, list(volts), workdir, seed=1, noise=False))
