@@ -19,6 +19,7 @@ rinn inn_src vinn 50
 * The output delay follows the routed controller (flow/run.sh): its controls leave 0.51 to
 * 0.60 ns after their clock edge at typical. With 100 ps at the input bridge and half of the
 * 100 ps output edge, 450 ps puts the latest control (amp) at mid-supply 0.60 ns after its edge.
+* d_cosim lists the wrapper's output ports in order, each most significant bit first.
 .param ctrl_input_delay = 100p
 .param ctrl_output_delay = 450p
 aclock_in [clk rst_n cmp] [dclk drst dcmp] to_logic
