@@ -619,7 +619,7 @@ def same_draw(logs):
 def run_all(setting, workdir, runs=RUNS):
     common = {"header": setting["header"], "netlist": setting["netlist"],
               "front_end": ROOT / "netlist" / "sar_adc.spice",
-              "front_end_blocks": DECKS / "front_end.sp",
+              "front_end_blocks": ROOT / "netlist" / "front_end.spice",
               "supplies": ROOT / "tb" / "converter_supplies.spice",
               "bottom_plates": ROOT / "tb" / "bottom_plates_vcm.spice"}
     extra = {"amplifier": amplifier_controls(setting["vcm"]), "charge": charge_controls(charge_plan()),

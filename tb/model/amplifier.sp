@@ -4,6 +4,7 @@ Model parameters: residue amplifier in the converter's phases, array and compara
 
 * front end first, so that a mismatch sample draws as in the converter benches
 .include @front_end_blocks@
+vground vss 0 0
 .include @supplies@
 .include @bottom_plates@
 

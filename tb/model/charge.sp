@@ -4,6 +4,7 @@ Model parameters: sampled charge and effective top-plate totals, from plate step
 
 * front end first, so that a mismatch sample draws as in the converter benches
 .include @front_end_blocks@
+vground vss 0 0
 .include @supplies@
 
 * Every @period@ the input and split switches close for 25 ns, as in the converter's
