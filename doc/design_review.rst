@@ -1,8 +1,9 @@
 Design review
 =============
 
-The converter plan was reviewed for faults in normal operation, at the corners and
-across mode changes, and against its budgets. Each finding is kept here with the case
+The converter's architecture was reviewed for faults in normal operation, at the corners
+and across mode changes, and against its budgets. Later landings were read again as
+netlists, layout, model code and CI runs. Each finding is kept here with the case
 that shows it, its severity, the fix now in the design and the run that covers it. A
 finding whose cover is still to come says so, and its row stands in ``signoff/pending``.
 
@@ -67,8 +68,9 @@ finding whose cover is still to come says so, and its row stands in ``signoff/pe
      - Serious
      - The preamplifier is off while sampling, with its common source held low, and is
        enabled by the sampling switch's own gate sense (see R1).
-     - ``ramp_typical`` with levels on both sides of mid-scale and near both ends.
-       ``model_agreement`` is still to come.
+     - ``ramp_typical`` with levels on both sides of mid-scale and near both ends, and
+       ``model_agreement``, ``model_agreement_mismatch`` and
+       ``model_agreement_off_centre`` in the same ramp bench.
    * - DR7
      - The summing nodes and the SC CMFB node reach only capacitors and gates, so the
        operating point before an AC run is wherever gmin puts them.
@@ -108,19 +110,20 @@ finding whose cover is still to come says so, and its row stands in ``signoff/pe
        node during sampling.
      - Minor
      - SW1 and SW2 open on rising edge 11.
-     - ``rtl/sar_ctrl.sv`` and ``ramp_corners``. The controller's own bench
-       (``logic_bench``) is still to come.
+     - ``logic_bench`` (``tb/logic/sar_ctrl_tb.sv`` checks the timing table edge by
+       edge) and ``ramp_corners``.
    * - DR12
      - The summing node keeps kT/C of charge when its reset opens, about 50 uV at the
        input at 85 C, and the noise total left it out.
      - Minor
      - Added to the noise budget, now 150 uV.
-     - The model's noise estimate, still to come.
+     - The model's noise estimate (``measure/model_params.py``), which prints the reset
+       term beside the others, and ``sndr``.
    * - DR13
      - An untrimmed offset of a few LSB clips a full-scale sine in the SNDR run.
      - Minor
      - The FFT input is -1 dBFS, coherent, 4096 points.
-     - ``sndr`` and its stretch rows, still to come.
+     - ``sndr``, ``sndr_stretch`` and ``sfdr_stretch`` (``model_fft``).
    * - R1
      - The amplifier's switch drivers could not see the split switch's gate. With the
        split control 500 ps later than amp after routing, SW1 and SW2 would close 200 ps
@@ -185,8 +188,8 @@ finding whose cover is still to come says so, and its row stands in ``signoff/pe
      - Each top-plate node is accounted by block on the extracted array, and the noise
        budget is redone in LSB (``doc/design_notes.md``).
      - ``topplate_account`` at every corner and ``cdac_ratio``, which print each
-       node's capacitance. The nonlinear share goes into the model's sampling
-       distortion, still to come.
+       node's capacitance. The nonlinear share is in the model's switch fit from the
+       sampled charge, and so in ``sfdr_stretch``.
    * - R8
      - The output common mode settled 5.2 to 6.0 mV above VCM in the converter but
        1.4 mV at the loop bench's operating point.
@@ -202,3 +205,115 @@ finding whose cover is still to come says so, and its row stands in ``signoff/pe
        reset in mid-conversion, and the ramp discards at least that many.
      - Own rows ``conversions_lost_power_up`` and ``conversions_lost_reset``, and the
        crossings in ``doc/crossings.md``.
+   * - R10
+     - The model was compared with the transistors only at the three corners without
+       mismatch, while the SNDR rows run only on mismatch samples, so the parameters that
+       exist only with mismatch were never checked. The transistor ramp also ran twice a
+       corner.
+     - Serious
+     - One ramp bench converts the same levels on the transistors and on the model in
+       the same run, at every corner and sample where the ramp runs.
+     - ``model_agreement`` at every corner and the own row ``model_agreement_mismatch``
+       at the three samples.
+   * - R11
+     - The top-plate wires between the drawn array's ports and the switches, the
+       amplifier and the comparator were in no netlist, about 210 to 240 um on the split
+       and SW2 paths.
+     - Serious
+     - The wires are estimated in ``netlist/front_end.spice`` from the drawn port
+       positions, with their basis beside each load, and the array is trimmed with them.
+       Drawing the switches at the ports comes next.
+     - ``residue_gain`` and the ramp rows with the extracted array and these loads.
+   * - R12
+     - The p rows of the drawn array sit inside and the n rows outside, so fine_n carries
+       2.8 fF more than fine_p and left_n 12.4 fF more to vss.
+     - Minor
+     - Both halves placed alike, with a row on the p-n difference of the node totals.
+     - Not built yet. The node totals are printed by ``topplate_account``.
+   * - R13
+     - The bottom-plate tracks run the full row at minimum spacing, so neighbouring bits
+       couple by up to 95 fF, where CC0 is about 19 fF.
+     - Minor
+     - Each track ends at its last unit, and bits of very different size are kept apart.
+     - Not built yet. ``bit_settle_cc5``, ``bit_settle_cc4`` and the ramp rows run on the
+       extracted array as it is.
+   * - R14
+     - The switch's gate-to-bulk stress and its on-resistance spread share one cause, the
+       body effect on the sampling device, whose bulk is grounded.
+     - Serious
+     - The sampling device's bulk in the isolated p-well, tied to the boost plate, then
+       the stress edges mended at every corner.
+     - Not built yet. ``switch_vgs``, ``switch_vgd``, ``switch_vgb``, ``switch_vds_slow``
+       and ``switch_ron_spread`` stand in ``signoff/pending``.
+   * - R15
+     - CI took 50 minutes against 30: the locked ramp rows were queued first, the
+       residue runs started late, the faults ran on one core and the transistor ramp ran
+       nine times.
+     - Serious
+     - One ramp a corner and sample, the residue frames split into short benches, KLU in
+       the transient decks and the longest runs first.
+     - The wall time of ``.ci/run`` on a clean clone, in the README.
+   * - R16
+     - The amplifier's offset is 0.91 mV by design against 1.0 mV, and the CMFB start-up
+       misses by design with Cr of 150 fF.
+     - Minor
+     - Larger loads and replica, landed with the CMFB start-up mend.
+     - Not built yet. ``ota_offset`` and ``cmfb_startup`` stand in ``signoff/pending``.
+   * - R17
+     - The amplifier's noise was integrated from 1 MHz, four residues fitted four
+       coefficients, the comparator's draw in its own decks was never compared with the
+       converter's, and the 31.25 ns amplification window of the parameter run was
+       written nowhere.
+     - Minor
+     - Each mended in the model's parameter runs, or written down beside them.
+     - The tests of ``measure/model_params.py`` and its printout.
+   * - R18
+     - At ff, 85 C and 1.14 V the top plate drifts 0.8 mV over 30 ns after a bit moves,
+       which may be the off sampling switch's leakage from the input.
+     - Minor
+     - Each top-plate device's current printed at that crossing, and the source mended
+       if it is the input.
+     - Not built yet. ``crossing_bit_settle_cc5`` stands in ``signoff/pending``.
+   * - R19
+     - A residue run of 13 frames is twice a ramp, so merging the ramps alone still left
+       CI at about 37 minutes.
+     - Serious
+     - The residue frames are split into benches that run side by side, and the sum is
+       redone from measured run times at CI's job count.
+     - The wall time of ``.ci/run`` on a clean clone.
+   * - R20
+     - The boost plate's discharge shares its enable with the gate discharge, so for 0.1
+       to 0.2 ns the plate divides the input to ground during the sampling edge.
+     - Serious
+     - The plate's discharge driven from the sense output.
+     - Not built yet. ``switch_ron_spread`` and the model's switch fit.
+   * - R21
+     - The model's decks wired their own front end, so a wire load added to the
+       converter would reach the transistors but not the model's charge steps.
+     - Serious
+     - One front-end file, ``netlist/front_end.spice``, included by ``sar_adc.spice``
+       and by the model's decks.
+     - ``model_agreement``, ``model_agreement_mismatch`` and
+       ``model_agreement_off_centre``.
+   * - R22
+     - Magic extracts no isolated-well junction, so a drawn switch with the isolated
+       p-well would fail LVS or lose about 24 fF of junction.
+     - Minor
+     - The switch's extracted netlist gets the kit's isolbox junctions from its layout
+       script.
+     - Not built yet. The switch is not drawn.
+   * - R23
+     - With the bulk on the boost plate the PMOS helper would skew the on-resistance the
+       other way.
+     - Minor
+     - The helper goes with the bulk tie.
+     - Not built yet. ``switch_ron_spread``.
+   * - R24
+     - At slow each conversion remembered the one before: the same held level
+       converted twice gave two codes in 20 of 32 pairs, and the top plate moved by up to
+       0.1 % of the previous step while the preamplifier turned on.
+     - Serious
+     - The state that carried the previous conversion is reset during sampling, and the
+       model carries what remains as a parameter from a short run.
+     - Own row ``memory_topplate`` at every corner (``tb/memory.sp``),
+       ``model_agreement_off_centre`` and ``sndr``.

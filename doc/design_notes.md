@@ -175,7 +175,7 @@ control (amp) at mid-supply 0.60 ns after its edge, and the ramp at typical stil
 **Full scale smaller than planned.** The first ramp at typical showed coarse steps of 0.354
 and 0.177 V for CC5 and CC4, 0.88 of the 0.4 and 0.2 V that the capacitor ratios give, so
 about 50 units of top-plate wiring and switch, amplifier and comparator load sit on the 240
-units. With the plan's levels the end conversions clipped. The ramp now uses the array's own
+units. With the levels of the architecture's 1.684 V full scale the end conversions clipped. The ramp now uses the array's own
 full scale of 1.405 V (LSB 1.372 mV), and the datasheet will state it.
 
 **Fine steps too large.** The same run gave 11.3 mV a unit on the fine node against the
@@ -238,15 +238,15 @@ noise budget in LSB, input-referred and differential, at 85 C:
 | Term | uV rms | LSB rms | Source |
 |---|---|---|---|
 | Sampling kT/C, 1.72 pF a side | 76 | 0.057 | computed from the account |
-| Split switch | 58 | 0.043 | plan estimate |
-| Residue amplifier | 70 | 0.052 | plan estimate |
-| Amplifier reset | 50 | 0.037 | plan estimate |
+| Split switch | 58 | 0.043 | budget estimate |
+| Residue amplifier | 70 | 0.052 | budget estimate |
+| Amplifier reset | 50 | 0.037 | budget estimate |
 | Comparator in the fine search, 311 uV / 8 | 39 | 0.029 | `.noise` estimate at fast |
 | Total | 134 | 0.100 | |
 
 Quantisation adds 386 uV (0.289 LSB). A -1 dBFS sine is 432 mV rms, so the noise alone
 allows 60.5 dB, and the 57 dB SNDR limit leaves 453 uV (0.34 LSB) for distortion and
-mismatch, against 560 uV in the plan. The 59 dB stretch leaves 261 uV.
+mismatch, against 560 uV in the original budget. The 59 dB stretch leaves 261 uV.
 
 ## Model
 
@@ -296,7 +296,7 @@ model deck that needs the converter's draw starts with the front end in that ord
 100 ohm to VCM (the plates do not move), with KLU, reltol 1e-3 and a 2 ns largest step, so
 it takes 11 s and its gain moves by 0.015 %.
 
-**Noise over the plan.** The amplifier's term is 153 uV against the plan's 70 uV, so the
+**Noise over budget.** The amplifier's term is 153 uV against its 70 uV budget, so the
 estimate is 182 uV (0.136 LSB) against 150 uV. It is the fine node's `.noise` from 1 MHz to
 10 GHz with the loop closed, divided by the gain, which ignores the 30 ns window and so
 reads high.
@@ -313,6 +313,6 @@ then finish with SNDR between 39 and 57 dB.
 machine a simulation takes about 1.7 times its CPU time when all eight cores are busy
 (the ramp took 14 minutes instead of 8.5). CI now runs the benches on half the cores,
 and the next run took 170 minutes of CPU and 50 minutes of wall time. That is still over
-the plan's 150 minutes. The residue bench (three runs of thirteen frames) and the six
+the 150-minute budget. The residue bench (three runs of thirteen frames) and the six
 ramps take about two thirds of it, the model's transistor ramps an eighth, and the
 model's parameter runs (about 45 s each, 21 times with the fault) most of the rest.
