@@ -20,7 +20,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from measure import fft  # noqa: E402
+from measure import fft, linearity  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("typ", "slow", "fast")
@@ -206,6 +206,37 @@ def plot_residue(run, out):
            "Residue amplification, schematic amplifier, extracted array", out / "datasheet_residue.png")
 
 
+def linearity_tables(run):
+    tables = {}
+    for folder in model_fft_folders(run):
+        tables[folder.name] = linearity.read_table(need(folder / linearity.TABLE))
+    return tables
+
+
+def plot_linearity(tables, out):
+    name = next((name for name in tables if name.startswith("typ")), None)
+    if name is None:
+        raise DatasheetError("the run has no model_fft run at typ")
+    codes, dnl, inl = tables[name]
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.4), dpi=80, sharex=True)
+    top.plot(codes, dnl, linewidth=0.5)
+    top.set_ylabel("DNL (LSB)")
+    top.set_title("Model, %s, code density" % name.replace("_", " "))
+    bottom.plot(codes, inl, linewidth=0.6)
+    finish(fig, bottom, "code", "INL (LSB)", "", out / "datasheet_linearity.png", legend=False)
+    return name
+
+
+def linearity_figures(tables):
+    lines = ["| Where | DNL min (LSB) | DNL max (LSB) | INL max (LSB) | Missing codes |",
+             "|---|---|---|---|---|"]
+    for name, (codes, dnl, inl) in sorted(tables.items()):
+        lines.append("| %s | %.2f | %.2f | %.2f | %d |" % (
+            name.replace("_", " "), np.nanmin(dnl), np.nanmax(dnl), np.nanmax(np.abs(inl)),
+            np.count_nonzero(dnl[1:-1] <= -1.0)))
+    return "\n".join(lines)
+
+
 def model_figures(values):
     lines = ["| Where | SNDR (dB) | SFDR (dB) | ENOB (bit) |", "|---|---|---|---|"]
     sndr = {r["where"]: float(r["value"]) for r in values.get("sndr", [])}
@@ -233,7 +264,9 @@ def main(argv=None):
         plot_ramp(run, out)
         spectrum_run = plot_spectrum(run, out)
         plot_residue(run, out)
-    except (OSError, ValueError, KeyError, DatasheetError, fft.FftError) as error:
+        tables = linearity_tables(run)
+        linearity_run = plot_linearity(tables, out)
+    except (OSError, ValueError, KeyError, DatasheetError, fft.FftError, linearity.LinearityError) as error:
         print("datasheet: %s" % error, file=sys.stderr)
         return 1
 
@@ -246,6 +279,8 @@ def main(argv=None):
         characteristics=characteristics(rows, values, pending_keys),
         model=model_figures(values),
         spectrum_run=spectrum_run.replace("_", " "),
+        linearity=linearity_figures(tables),
+        linearity_run=linearity_run.replace("_", " "),
         pending="\n".join("| %s | %s |" % (key, reason) for key, reason in pending),
     )
     (out / "datasheet.md").write_text(text)
@@ -305,6 +340,19 @@ capacitor mismatch of the extracted array and the measured offsets.
 ![Model spectrum](datasheet_spectrum.png)
 
 The spectrum is the run at {spectrum_run}.
+
+## Static linearity (model)
+
+The model converts a slow ramp that runs 8 LSB past each end of the range, with about 63
+conversions a code and its noise on. DNL is each code's hit count over the mean of the
+inner codes, less one. INL is the transition level against the line through the first and
+last transitions. A code with DNL of -1 is missing.
+
+{linearity}
+
+![Model DNL and INL](datasheet_linearity.png)
+
+The plot is the run at {linearity_run}.
 
 ## Linearity (transistors)
 
