@@ -6,13 +6,17 @@
 .subckt bp_driver up dn b vref vcm vdd vss units=1
 
 * widths, single-finger, with 0.34 um diffusion on each side
+* The VCM switch is never narrower than a 24-unit bit's. The drawn array's wiring puts
+* 60 to 180 fF on the bottom plates of the small bits, up to ten times their units, and at
+* slow a unit-sized switch left CC0's plate 100 mV from VCM when sampling ended.
+.param units_vcm = {max(units, 24)}
 .param w_ref = {max(0.15u, 0.15u*units)}
 .param w_gnd = {max(0.15u, 0.08u*units)}
-.param w_vcm = {0.4u*units}
+.param w_vcm = {0.4u*units_vcm}
 .param wn_drive = {max(0.3u, 0.01u*units)}
 .param wp_drive = {max(0.6u, 0.02u*units)}
-.param wn_nor = {max(0.3u, 0.02u*units)}
-.param wp_nor = {max(0.6u, 0.08u*units)}
+.param wn_nor = {max(0.3u, 0.02u*units_vcm)}
+.param wp_nor = {max(0.6u, 0.08u*units_vcm)}
 
 * VREF switch and its input inverter
 xiun gref up vss vss sg13_lv_nmos w={wn_drive} l=0.13u as={0.34u*wn_drive} ad={0.34u*wn_drive} ps={2*wn_drive+0.68u} pd={2*wn_drive+0.68u} ; input inverter, sized to the switch gate it drives
