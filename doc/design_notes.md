@@ -142,6 +142,34 @@ step and never rises toward a final value, and a 25 % wider VCM switch read 0.35
 it is the comparator's hot input current and not the driver. The bench still reads the
 error against the value at 15 ns, and this crossing stays open.
 
+**Memory between conversions at slow.** A held level converted twice in a row gave
+different codes at slow. In the `memory` bench (extracted array, slow) the held top plate
+differed between the two conversions of a pair by up to 0.499 LSB 5 ns after the sampling
+edge, and by 0.078 LSB 1 ns before it (0.003 LSB at typical). The difference sat on one side
+only and did not grow with the step from the previous level. After a far-low and a far-high
+level the top plate agreed within 0.013 LSB, while after the same level it read 0.49 LSB
+higher. The comparator was not the carrier. One nanosecond before the edge its common
+source, drains and first-stage outputs agreed within a few microvolts whatever came before.
+
+The carrier was the array's bottom plates. At the start of sampling every bottom plate
+returns to VCM through its NMOS VCM switch, which has about 0.64 V of gate drive at slow and
+was sized per unit. The drawn array puts 60 to 180 fF of wiring on the small bits' bottom
+plates, up to ten times their own units (89 fF from CC0 to CC1 alone, and as much from CC0 to
+VCM). After a conversion that left CC0 at VREF and CC1 at ground, the two plates held each
+other back through that coupling. CC0's plate was still 99 mV above VCM 1 ns before the
+sampling edge, kept falling while the preamplifier turned on, and pulled the held top plate
+with it. Which plates are left moving depends on the previous code's small coarse bits, so
+the memory looked random against the input.
+
+A short deck with CC0's and CC1's drivers and the extracted coupling (schematic drivers,
+slow) left 3.4 mV 24 ns after the return with unit sizing, and nothing measurable with the
+VCM switch as wide as a 12, 24 or 48-unit bit's. The VCM switch and its NOR now have the
+width of a 24-unit bit at least. The memory row then reads 0.003 LSB at typical, 0.003 LSB at
+slow and 0.004 LSB at fast, the ramp at slow 0.376 LSB (0.378 before) and CC5's settling at
+slow 0.092 LSB (0.103 before). What remains is below 0.004 LSB at every corner and roughly
+proportional to the previous level, about -4e-6 LSB for every LSB that the previous level
+lay above the present one.
+
 ## Simulation time
 
 **Time step capped by the deck.** A transient step of 20 ps is also ngspice's largest
