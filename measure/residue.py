@@ -1,4 +1,4 @@
-"""Residue gain, settling, CMFB start-up and conversions lost from the residue bench's samples."""
+"""Residue gain and settling, CMFB start-up and conversions lost, from the residue benches' samples."""
 
 import argparse
 import os
@@ -7,20 +7,42 @@ from pathlib import Path
 
 import numpy as np
 
-POWER_UP = [0, 1, 2, 3]
-GAIN = [4, 5, 6, 7]
-INTERRUPTED = 8
-AFTER_RESET = [9, 10, 11, 12]
-FRAMES = 13
 CM_WINDOW_V = 5e-3
 POSITION_TOLERANCE_LSB = 0.25
+
+
+class Frames:
+    """Which conversion of a bench does what."""
+
+    def __init__(self, count, warm_up, gain=(), interrupted=None, after_reset=()):
+        self.count = count
+        self.warm_up = list(warm_up)
+        self.gain = list(gain)
+        self.interrupted = interrupted
+        self.after_reset = list(after_reset)
+
+    @property
+    def coded(self):
+        """Conversions whose code the bench prints: every completed one, where it prints codes."""
+        if not self.after_reset:
+            return []
+        return [k for k in range(self.count) if k != self.interrupted]
+
+
+# tb/residue.sp: four conversions from the supply ramp, then four residues for the gain
+GAIN_BENCH = Frames(8, warm_up=range(4), gain=range(4, 8))
+
+# tb/residue_startup.sp: four from the supply ramp, one cut short by a reset, four after it
+STARTUP_BENCH = Frames(9, warm_up=range(4), interrupted=4, after_reset=range(5, 9))
+
+BENCHES = {"gain": GAIN_BENCH, "startup": STARTUP_BENCH}
 
 
 class ResidueError(Exception):
     pass
 
 
-def read_log(log_text):
+def read_log(log_text, frames):
     samples, codes, lsb = {}, {}, None
     for line in log_text.splitlines():
         words = line.split()
@@ -41,14 +63,15 @@ def read_log(log_text):
                 lsb = float(words[1])
         except ValueError:
             raise ResidueError("garbled line in the simulation log: %r" % line)
-    if sorted(samples) != list(range(FRAMES)):
-        raise ResidueError("the log has residue samples for %d of %d conversions" % (len(samples), FRAMES))
-    completed = [k for k in range(FRAMES) if k != INTERRUPTED]
-    if sorted(codes) != completed:
-        raise ResidueError("the log has codes for %d of %d completed conversions" % (len(codes), len(completed)))
-    if lsb is None or lsb <= 0:
+    if sorted(samples) != list(range(frames.count)):
+        raise ResidueError("the log has residue samples for %d of %d conversions"
+                           % (len(samples), frames.count))
+    if sorted(codes) != frames.coded:
+        raise ResidueError("the log has codes for %d of %d completed conversions"
+                           % (len(codes), len(frames.coded)))
+    if frames.coded and (lsb is None or lsb <= 0):
         raise ResidueError("the log has no LSB")
-    return np.array([samples[k] for k in range(FRAMES)]), codes, lsb
+    return np.array([samples[k] for k in range(frames.count)]), codes, lsb
 
 
 def slope(x, y):
@@ -89,46 +112,65 @@ def conversions_lost(frames, codes, common_mode, lsb, reference):
     return lost
 
 
-def figures(samples, codes, lsb):
-    gain_samples = samples[GAIN]
+def gain_figures(samples, frames=GAIN_BENCH):
+    gain_samples = samples[frames.gain]
     left, fine, early = gain_samples[:, 0], gain_samples[:, 1], gain_samples[:, 2]
     gain = slope(left, fine)
     gain_early = slope(left, early)
-    common_mode = samples[:, 3]
-    reference = AFTER_RESET[-1]
     return {
         "gain": gain,
         "settling_pct": 100.0 * abs(gain - gain_early) / abs(gain),
-        "cmfb_startup_conversions": startup_conversions(common_mode[:INTERRUPTED]),
-        "output_cm_mv": 1e3 * np.max(np.abs(common_mode[GAIN])),
-        "conversions_lost_power_up": conversions_lost(POWER_UP, codes, common_mode, lsb, reference),
-        "conversions_lost_reset": conversions_lost(AFTER_RESET, codes, common_mode, lsb, reference),
+        "output_cm_mv": 1e3 * np.max(np.abs(samples[frames.gain, 3])),
     }
+
+
+def startup_figures(samples, codes, lsb, frames=STARTUP_BENCH):
+    common_mode = samples[:, 3]
+    reference = frames.after_reset[-1]
+    return {
+        "cmfb_startup_conversions": startup_conversions(common_mode[:frames.interrupted]),
+        "conversions_lost_power_up": conversions_lost(frames.warm_up, codes, common_mode, lsb, reference),
+        "conversions_lost_reset": conversions_lost(frames.after_reset, codes, common_mode, lsb, reference),
+    }
+
+
+FORMATS = {
+    "gain": "%.4f",
+    "settling_pct": "%.3f",
+    "output_cm_mv": "%.2f",
+    "cmfb_startup_conversions": "%d",
+    "conversions_lost_power_up": "%d",
+    "conversions_lost_reset": "%d",
+}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--log", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log"))
     args = parser.parse_args(argv)
+    frames = BENCHES[args.bench]
     try:
-        samples, codes, lsb = read_log(Path(args.log).read_text())
-        values = figures(samples, codes, lsb)
+        samples, codes, lsb = read_log(Path(args.log).read_text(), frames)
+        if args.bench == "gain":
+            values = gain_figures(samples, frames)
+        else:
+            values = startup_figures(samples, codes, lsb, frames)
     except (OSError, ResidueError) as error:
         print("residue: %s" % error, file=sys.stderr)
         return 1
+
     for k, (left, fine, early, common_mode) in enumerate(samples):
         if k in codes:
             position = "code %4d  input %8.3f LSB" % (codes[k][0], input_position(*codes[k], lsb))
-        else:
+        elif k == frames.interrupted:
             position = "cut short by the reset"
+        else:
+            position = ""
         print("residue conversion %2d  left %+8.3f mV  fine %+8.2f mV  output cm %+6.2f mV  %s"
               % (k, 1e3 * left, 1e3 * fine, 1e3 * common_mode, position))
-    print("gain = %.4f" % values["gain"])
-    print("settling_pct = %.3f" % values["settling_pct"])
-    print("cmfb_startup_conversions = %d" % values["cmfb_startup_conversions"])
-    print("output_cm_mv = %.2f" % values["output_cm_mv"])
-    print("conversions_lost_power_up = %d" % values["conversions_lost_power_up"])
-    print("conversions_lost_reset = %d" % values["conversions_lost_reset"])
+    for name, value in values.items():
+        print(("%s = " + FORMATS[name]) % (name, value))
     return 0
 
 

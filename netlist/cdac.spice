@@ -40,7 +40,7 @@ x1 top bottom cdac_g16
 * reduced by both. CFD is reduced by the fine node's parasitic, so that the residue gain
 * is 8 and the fine node is 8/(3 x gain) of the whole top plate. Units left out of the
 * trim sit in the layout with both plates on vcm and do not appear here.
-* Trim counts, the same as the trim table of layout/cdac.tcl: CDum 7, CFD 16, Cfb 21.
+* Trim counts, the same as the trim table of layout/cdac.tcl: CDum 6, CFD 12, Cfb 21.
 * They are set on the extracted array in the whole converter (residue and ramp benches).
 .subckt cdac_half left fine fbin fbout b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 vcm
 
@@ -53,10 +53,9 @@ xc5c left b9 cdac_g32
 xc4a left b8 cdac_g32
 xc4b left b8 cdac_g16
 
-* CDum, 7 of its 16 units
+* CDum, 6 of its 16 units
 xdla left vcm cdac_g4
 xdlb left vcm cdac_g2
-xdlc left vcm cdac_unit
 
 * CC3 to CC0, 24 12 6 3 units
 xc3a fine b7 cdac_g16
@@ -74,8 +73,9 @@ xf2 fine b2 cdac_g4
 xf1 fine b1 cdac_g2
 xf0 fine b0 cdac_unit
 
-* CFD, 16 of its 20 units
-xdfa fine vcm cdac_g16
+* CFD, 12 of its 20 units
+xdfa fine vcm cdac_g8
+xdfb fine vcm cdac_g4
 
 * Cfb, 21 of its 24 units, top plate on the summing node
 * With this trim the extracted array gives 7.91, 8.03 and 8.10 at slow, typical and fast.

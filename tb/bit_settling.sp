@@ -28,7 +28,7 @@ xadc vinp vinn clk samp split amp cmp_en
 + up9 up8 low low low low low low low low low low low low low low low low low low
 + cmp vref vcm ibias vdd 0 sar_adc
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .save v(xadc.fine_p) v(xadc.fine_n) v(lsb_level)
 
 .control

@@ -25,7 +25,7 @@ xadc vinp vinn clk samp split amp low
 + low low low low low low low low low low low low low low low low low low low low
 + cmp vref vcm ibias vdd 0 sar_adc
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .save v(vcm) v(amp) v(xadc.fbout_p) v(xadc.fbout_n) v(xadc.xamp.ctrl)
 + v(xadc.fine_p) v(xadc.fine_n) v(xadc.fbin_p) v(xadc.fbin_n) v(xadc.left_p) v(xadc.left_n)
 

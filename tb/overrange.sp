@@ -33,7 +33,7 @@ vdiff vd 0 pwl(
 + {6*tconv-120n} {(level5-512)*lsb} {6*tconv-120n+tstep} {(level6-512)*lsb}
 + {7*tconv-120n} {(level6-512)*lsb} {7*tconv-120n+tstep} {(level7-512)*lsb} )
 
-.option method=gear reltol=1e-3
+.option method=gear reltol=1e-3 klu
 .save v(valid) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(vinp) v(vinn)
 
 .control

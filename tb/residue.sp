@@ -2,10 +2,10 @@ Residue amplifier in the converter's own sequence, array and comparator as load
 .include netlist/sar_adc.spice
 .include tb/converter_harness.spice
 
-* Four conversions from the supply ramp show the CMFB's start-up. Four levels then leave
+* Four conversions from the supply ramp let the CMFB settle. Four levels then leave
 * residues of about -5.5, -1.5, +2.5 and +6.5 LSB, and the gain is the slope of the fine
-* node against the left node across them, so offsets drop out. A reset cuts conversion 8
-* short in its amplification phase, and conversions 9 to 12 on level8 show the recovery.
+* node against the left node across them, so offsets drop out. The start-up and the reset
+* in mid-conversion are in tb/residue_startup.sp.
 .param level0 = 300.5
 .param level1 = 300.5
 .param level2 = 300.5
@@ -14,6 +14,7 @@ Residue amplifier in the converter's own sequence, array and comparator as load
 .param level5 = 598.5
 .param level6 = 602.5
 .param level7 = 606.5
+* the input moves on to level8 during conversion 7's hold, as for a following conversion
 .param level8 = 300.5
 
 .param tconv = 200n
@@ -24,10 +25,8 @@ Residue amplifier in the converter's own sequence, array and comparator as load
 * the split control arrives 500 ps after the amplifier's
 .param split_skew = 500p
 
-* Reset from the supply ramp, and again from 1770 ns, 14 ns into conversion 8's amplification.
-* The second release comes just before a rising edge at 62.5 ns past a multiple of tconv, so
-* the frames after it keep the grid of the first ones.
-vreset rst_n 0 pwl(0 0 60n 0 60.1n {vdd} 1770n {vdd} 1770.1n 0 1860n 0 1860.1n {vdd})
+* reset from the supply ramp
+vreset rst_n 0 pwl(0 0 60n 0 60.1n {vdd})
 
 vdiff vd 0 pwl(
 + 0 {(level0-512)*lsb}
@@ -37,16 +36,15 @@ vdiff vd 0 pwl(
 + {7*tconv-120n} {(level6-512)*lsb} {7*tconv-120n+tstep} {(level7-512)*lsb}
 + {8*tconv-120n} {(level7-512)*lsb} {8*tconv-120n+tstep} {(level8-512)*lsb} )
 
-.option method=gear reltol=1e-4
-.save v(clk) v(samp) v(split) v(amp) v(vcm) v(valid)
-+ v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
+.option method=gear reltol=1e-3 klu
+.save v(clk) v(samp) v(split) v(amp) v(vcm)
 + v(xadc.left_p) v(xadc.left_n) v(xadc.fine_p) v(xadc.fine_n) v(xadc.fbout_p) v(xadc.fbout_n)
 + v(xadc.xsplit_p.g) v(xadc.xamp.sw) v(xadc.xsamp_p.g) v(xadc.pre_en)
 + @n.xadc.xamp.xmt.nsg13_lv_pmos[vds] @n.xadc.xamp.xmt.nsg13_lv_pmos[vdss]
 
 .control
 set num_threads=1
-tran 0.2n 2670n
+tran 0.2n 1650n
 
 * controls after their clock edges: samp falls on rising edge 2, amp rises on falling edge 8
 meas tran t_clk_rise when v(clk)=0.6 rise=5
@@ -61,7 +59,7 @@ echo "clk_to_amp_ps = $&clk_to_amp_ps"
 * per conversion: left node just before the split opens, fine node as SW2 opens and 5 ns
 * earlier, and the amplifier's output common mode against VCM
 let k = 0
-while k < 13
+while k < 8
   let edge = k + 1
   meas tran t_split when v(split)=0.6 fall=$&edge
   meas tran t_open when v(amp)=0.6 fall=$&edge
@@ -84,42 +82,12 @@ while k < 13
   let k = k + 1
 end
 
-* per completed conversion: its code, and the fine node's last residue 0.25 ns before the
-* strobe of falling edge 15, which places the input within the code's bin
-echo "residue_lsb $&lsb"
-let k = 0
-while k < 13
-  let edge = k + 1
-  if k > 8
-    let edge = k
-  end
-  if k <> 8
-    meas tran t_valid when v(valid)=0.6 rise=$&edge
-    let t_read = t_valid + 6n
-    let code = 0
-    let bit = 0
-    foreach node c0 c1 c2 c3 c4 c5 c6 c7 c8 c9
-      meas tran v_bit find v($node) at=$&t_read
-      if v_bit > 0.6
-        let code = code + 2^bit
-      end
-      let bit = bit + 1
-    end
-    let t_last = 50n + k * tconv + 193.5n
-    meas tran last_p find v(xadc.fine_p) at=$&t_last
-    meas tran last_n find v(xadc.fine_n) at=$&t_last
-    let last = last_p - last_n
-    echo "residue_code $&k $&code $&last"
-  end
-  let k = k + 1
-end
-
 * switch order: SW1 closes after the split gate has fallen, the preamplifier turns on
 * after the sampling gate has fallen
 let gap_split = 1
 let gap_sample = 1
 let k = 1
-while k < 13
+while k < 8
   let t_start = 50n + k * 200n
   meas tran t_split_gate when v(xadc.xsplit_p.g)=0.3 fall=1 td=$&t_start
   meas tran t_sw1 when v(xadc.xamp.sw)=0.6 rise=1 td=$&t_start

@@ -31,7 +31,7 @@ vac2 a2 0 dc 0.5
 vdd4 vdd4 0 {vdd}
 x4 a1 a2 vss vdd4 vss off4 bootstrap_switch
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .save v(in) v(top) v(left) v(fine) i(vac2)
 
 .control

@@ -18,7 +18,7 @@ xctop top vss cap_cmim w=31.6u l=31.6u
 xloadn offb off vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xloadp offb off vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .save v(en) v(in) v(off) v(top) v(vdd) v(vss) v(x1.enb) v(x1.enp) v(x1.g) v(x1.gm) v(x1.on1)
 + v(x1.pg) v(x1.sn) v(x1.x) v(x1.y)
 
