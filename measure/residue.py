@@ -32,8 +32,9 @@ class Frames:
 # tb/residue.sp: four conversions from the supply ramp, then four residues for the gain
 GAIN_BENCH = Frames(8, warm_up=range(4), gain=range(4, 8))
 
-# tb/residue_startup.sp: four from the supply ramp, one cut short by a reset, four after it
-STARTUP_BENCH = Frames(9, warm_up=range(4), interrupted=4, after_reset=range(5, 9))
+# tb/residue_startup.sp: four from the supply ramp, one on another level, one cut short by a
+# reset, four after it
+STARTUP_BENCH = Frames(10, warm_up=range(4), interrupted=5, after_reset=range(6, 10))
 
 BENCHES = {"gain": GAIN_BENCH, "startup": STARTUP_BENCH}
 

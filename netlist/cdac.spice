@@ -41,7 +41,8 @@ x1 top bottom cdac_g16
 * is 8 and the fine node is 8/(3 x gain) of the whole top plate. Units left out of the
 * trim sit in the layout with both plates on vcm and do not appear here.
 * Trim counts, the same as the trim table of layout/cdac.tcl: CDum 6, CFD 12, Cfb 21.
-* They are set on the extracted array in the whole converter (residue and ramp benches).
+* They are set on the extracted array with the front end's wire loads, in the whole converter
+* (residue and ramp benches).
 .subckt cdac_half left fine fbin fbout b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 vcm
 
 * CC5, 96 units
@@ -78,7 +79,8 @@ xdfa fine vcm cdac_g8
 xdfb fine vcm cdac_g4
 
 * Cfb, 21 of its 24 units, top plate on the summing node
-* With this trim the extracted array gives 7.91, 8.03 and 8.10 at slow, typical and fast.
+* With this trim and the estimated wires the extracted array gives 7.888, 8.005 and 8.080 at
+* slow, typical and fast (residue bench).
 xfba fbin fbout cdac_g16
 xfbb fbin fbout cdac_g4
 xfbc fbin fbout cdac_unit

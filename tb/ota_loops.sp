@@ -27,6 +27,18 @@ xarr left_p left_n fine_p fine_n fbin_ap fbin_an fbout_p fbout_n
 
 xota left_p left_n fine_p fine_n fbin_p fbin_n fbout_p fbout_n amp split_off vcm ibias ibias_cmp vdd 0 ota
 
+* the front end's estimated wire loads, as in netlist/front_end.spice
+xwire_left_p left_p 0 cparasitic c=3.5f
+xwire_left_n left_n 0 cparasitic c=3.5f
+xwire_fbin_p fbin_p 0 cparasitic c=2.8f
+xwire_fbin_n fbin_n 0 cparasitic c=2.8f
+xwire_fbout_p fbout_p 0 cparasitic c=2.8f
+xwire_fbout_n fbout_n 0 cparasitic c=2.8f
+xwire_fine_p fine_p vcm cparasitic c=26.3f
+xwire_fine_n fine_n vcm cparasitic c=26.3f
+xwire_cmp_p fine_p 0 cparasitic c=0.7f
+xwire_cmp_n fine_n 0 cparasitic c=0.7f
+
 * loop probe between the array's summing node (fbin_a) and the amplifier input (fbin)
 vprbp fbin_p fbin_ap dc 0 ac 0
 vprbn fbin_n fbin_an dc 0 ac 0

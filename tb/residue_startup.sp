@@ -2,24 +2,31 @@ Residue amplifier start-up from the supply ramp and after a reset in mid-convers
 .include netlist/sar_adc.spice
 .include tb/converter_harness.spice
 
-* Four conversions from the supply ramp show the CMFB's start-up. A reset then cuts
-* conversion 4 short in its amplification phase, and conversions 5 to 8 show the recovery.
-* Every conversion sees the same level, so each one can be placed against the last.
+* Four conversions from the supply ramp show the CMFB's start-up. Conversion 4 converts
+* another level, as the gain bench's last one does, because at slow the conversion after it
+* still carries some of its residue. A reset then cuts conversion 5 short in its amplification
+* phase, and conversions 6 to 9 show the recovery on the first level.
 .param level = 300.5
+.param level_before_reset = 606.5
 
 .param tconv = 200n
+.param tstep = 2n
 .csparam tconv = {tconv}
 .csparam lsb = {lsb}
 
 * the split control arrives 500 ps after the amplifier's
 .param split_skew = 500p
 
-* Reset from the supply ramp, and again from 970 ns, 14 ns into conversion 4's amplification.
+* Reset from the supply ramp, and again from 1170 ns, 14 ns into conversion 5's amplification.
 * The second release comes just before a rising edge at 62.5 ns past a multiple of tconv, so
 * the frames after it keep the grid of the first ones.
-vreset rst_n 0 pwl(0 0 60n 0 60.1n {vdd} 970n {vdd} 970.1n 0 1060n 0 1060.1n {vdd})
+vreset rst_n 0 pwl(0 0 60n 0 60.1n {vdd} 1170n {vdd} 1170.1n 0 1260n 0 1260.1n {vdd})
 
-vdiff vd 0 dc {(level-512)*lsb}
+* the input moves in the hold of the conversion before each change
+vdiff vd 0 pwl(
++ 0 {(level-512)*lsb}
++ {4*tconv-120n} {(level-512)*lsb} {4*tconv-120n+tstep} {(level_before_reset-512)*lsb}
++ {5*tconv-120n} {(level_before_reset-512)*lsb} {5*tconv-120n+tstep} {(level-512)*lsb} )
 
 .option method=gear reltol=1e-3 klu
 .save v(split) v(amp) v(vcm) v(valid)
@@ -28,12 +35,12 @@ vdiff vd 0 dc {(level-512)*lsb}
 
 .control
 set num_threads=1
-tran 0.2n 1870n
+tran 0.2n 2070n
 
 * per conversion: left node just before the split opens, fine node as SW2 opens and 5 ns
 * earlier, and the amplifier's output common mode against VCM
 let k = 0
-while k < 9
+while k < 10
   let edge = k + 1
   meas tran t_split when v(split)=0.6 fall=$&edge
   meas tran t_open when v(amp)=0.6 fall=$&edge
@@ -60,12 +67,12 @@ end
 * strobe of falling edge 15, which places the input within the code's bin
 echo "residue_lsb $&lsb"
 let k = 0
-while k < 9
+while k < 10
   let edge = k + 1
-  if k > 4
+  if k > 5
     let edge = k
   end
-  if k <> 4
+  if k <> 5
     meas tran t_valid when v(valid)=0.6 rise=$&edge
     let t_read = t_valid + 6n
     let code = 0

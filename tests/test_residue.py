@@ -4,7 +4,7 @@ import pytest
 from measure import residue
 
 LSB = 1.370 / 1024
-SETTLED_CM = [30e-3, 9e-3, 2e-3, 1e-3, 1e-3, 1e-3, 1e-3, 1e-3, 1e-3]
+SETTLED_CM = [30e-3, 9e-3, 2e-3, 1e-3, 1e-3, 1e-3, 1e-3, 1e-3, 1e-3, 1e-3]
 
 
 def gain_log(gain=8.0, early_gain=None, common_mode=None, offset=2e-3):
@@ -20,7 +20,7 @@ def gain_log(gain=8.0, early_gain=None, common_mode=None, offset=2e-3):
 
 
 def startup_log(common_mode=None, positions=None):
-    """A start-up bench log whose conversions on level 300.5 sit at the given input positions."""
+    """A start-up bench log whose conversions sit at the given input positions, else at 300.5."""
     common_mode = common_mode or SETTLED_CM
     positions = positions or {}
     lines = ["residue_lsb %.9g" % LSB]
@@ -98,9 +98,9 @@ def test_flat_residues_fail(tmp_path, capsys):
 # start-up bench
 
 @pytest.mark.parametrize("common_mode, expected", [
-    ([30e-3, 9e-3, 2e-3, 1e-3], 2),
-    ([2e-3, 9e-3, 30e-3, 1e-3], 3),
-    ([1e-3, 1e-3, 1e-3, -6e-3], 4),
+    ([30e-3, 9e-3, 2e-3, 1e-3, 1e-3], 2),
+    ([2e-3, 9e-3, 30e-3, 1e-3, 1e-3], 3),
+    ([1e-3, 1e-3, 1e-3, 1e-3, -6e-3], 5),
 ])
 def test_startup_counts_the_last_conversion_outside(tmp_path, capsys, common_mode, expected):
     status, out = run(tmp_path, "startup", startup_log(common_mode=common_mode + [1e-3] * 5), capsys)
@@ -109,7 +109,7 @@ def test_startup_counts_the_last_conversion_outside(tmp_path, capsys, common_mod
 
 
 def test_startup_ignores_the_conversions_after_the_reset(tmp_path, capsys):
-    common_mode = [1e-3] * 4 + [-200e-3, 40e-3, 1e-3, 1e-3, 1e-3]
+    common_mode = [1e-3] * 5 + [-200e-3, 40e-3, 1e-3, 1e-3, 1e-3]
     _, out = run(tmp_path, "startup", startup_log(common_mode=common_mode), capsys)
     assert figure(out, "cmfb_startup_conversions") == 0
     assert figure(out, "conversions_lost_reset") == 1
@@ -122,7 +122,7 @@ def test_input_position_from_code_and_last_residue():
 
 
 def test_settled_converter_loses_nothing(tmp_path, capsys):
-    _, out = run(tmp_path, "startup", startup_log(common_mode=[1e-3] * 9), capsys)
+    _, out = run(tmp_path, "startup", startup_log(common_mode=[1e-3] * 10), capsys)
     assert figure(out, "conversions_lost_power_up") == 0
     assert figure(out, "conversions_lost_reset") == 0
 
@@ -131,18 +131,19 @@ def test_settled_converter_loses_nothing(tmp_path, capsys):
     ({0: 403.0, 1: 300.9}, 2, 0),
     ({1: 300.9, 0: 300.5}, 2, 0),
     ({0: 300.5, 1: 300.5, 2: 300.1}, 3, 0),
-    ({5: 290.0, 6: 300.8}, 0, 2),
-    ({5: 300.6, 6: 300.7}, 0, 0),
+    ({6: 290.0, 7: 300.8}, 0, 2),
+    ({6: 300.6, 7: 300.7}, 0, 0),
+    ({4: 606.4}, 0, 0),
 ])
 def test_lost_conversions_count_the_last_one_off(tmp_path, capsys, positions, power_up, reset):
-    _, out = run(tmp_path, "startup", startup_log(common_mode=[1e-3] * 9, positions=positions), capsys)
+    _, out = run(tmp_path, "startup", startup_log(common_mode=[1e-3] * 10, positions=positions), capsys)
     assert figure(out, "conversions_lost_power_up") == power_up
     assert figure(out, "conversions_lost_reset") == reset
 
 
 def test_common_mode_outside_the_window_loses_the_conversion(tmp_path, capsys):
-    common_mode = [1e-3] * 9
-    common_mode[6] = -7e-3
+    common_mode = [1e-3] * 10
+    common_mode[7] = -7e-3
     _, out = run(tmp_path, "startup", startup_log(common_mode=common_mode), capsys)
     assert figure(out, "conversions_lost_reset") == 2
     assert figure(out, "conversions_lost_power_up") == 0
@@ -161,7 +162,7 @@ def test_garbled_line_fails(tmp_path, capsys, bench, text):
     assert status != 0
 
 
-@pytest.mark.parametrize("prefix", ["residue_sample 5", "residue_code 6 ", "residue_lsb"])
+@pytest.mark.parametrize("prefix", ["residue_sample 5", "residue_code 7 ", "residue_code 4 ", "residue_lsb"])
 def test_missing_line_fails(tmp_path, capsys, prefix):
     text = "".join(line + "\n" for line in startup_log().splitlines() if not line.startswith(prefix))
     status, _ = run(tmp_path, "startup", text, capsys)
