@@ -177,6 +177,21 @@ step, so the ramp ran over 20 minutes. The decks now give 0.2 ns and let the tru
 error set the step. The ramp runs with reltol 1e-3, which halved its time again; the
 other benches keep 1e-4.
 
+**Residue benches at reltol 1e-3.** The 13-frame residue bench was split into a gain bench
+(`residue`, eight frames) and a start-up bench (`residue_startup`, ten frames). At reltol 1e-3
+the gain bench ran in half the time (257 s against 521 s at typical) but moved the gain by
+0.0028 at typical and 0.0030 at fast against the 13-frame deck at 1e-4. It runs at 3e-4,
+which moves the gain by 0.001 at most (8.0038, 7.8883 and 8.0787 against 8.0046, 7.8884 and
+8.0796) and the gain frames' common mode by 0.03 mV at most, in about 330 s. The start-up
+bench moved no counted conversion's common mode by more than 0.15 mV at 1e-3 and stays
+there. All these runs have the extracted array with the estimated wires.
+
+**Start-up bench without the gain frames.** With the reset in a conversion that followed
+others on the same level, the first conversion after the reset at slow read -1.73 mV of
+output common mode against -1.17 mV in the 13-frame bench, because at slow a conversion
+still carries some of the previous residue. One conversion on 606.5 LSB before the reset,
+as the gain frames did, brings the difference to 0.14 mV.
+
 ## Controller
 
 **Code overflow at the top of the range.** The code sum 16 C + F - 8 reaches 1031, which
@@ -239,6 +254,17 @@ shield between the left and fine rows. The array's ratio row moved by less than 
 because the left and fine top-plate straps run a whole row pitch apart, so the shield
 carries almost no field between them. The planted fault is now a Cfb trim typed as 22 units
 in both the script and the schematic, which LVS cannot see and the row catches at -4.5 %.
+
+**All top-plate ports on one edge.** The fine rows were made to exit left, to buses inside
+the left buses, so the split switches, SW2 and the comparator could sit beside the array.
+DRC was clean, but the extraction showed 5.3 fF from left_p to fine_n and 1.3 to 2.0 fF from
+fbin to fine, from TopMetal2 exits of different nodes running in parallel 9.84 um apart for
+about 80 um. That adds to Cfb at 0.83 % a femtofarad, and on one side only. The ports stay on
+opposite edges, and each fine node's 302 um run around the array to the switches is an
+estimated wire load in `netlist/front_end.spice` (26.3 fF to VCM at 0.087 fF/um on
+TopMetal2 over the ring's Metal5). With the wires the trim moved from CDum 7, CFD 16 and
+Cfb 21 to CDum 6, CFD 12 and Cfb 21. CFD loses four units for the fine wire (about 4.3
+units), and CDum one to centre the gain at typical.
 
 ## Top-plate account and noise
 
