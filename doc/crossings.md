@@ -21,7 +21,7 @@ every configuration there. `make crossings` runs, for each corner,
 
 ```
 signoff sim crossings/sar_adc.toml switch_ron switch_stress bit_settling comparator ota_loops residue \
-    --corner CORNER --samples 0 -j 2 --out build/crossings/CORNER
+    residue_startup --corner CORNER --samples 0 -j 2 --out build/crossings/CORNER
 ```
 
 and then the over-range run at typical (below). Each corner's printout, with every row
@@ -35,7 +35,10 @@ loop tables of the four new crossings were run with the extracted array (`build/
 through its `layout` key in `signoff/sar_adc.toml`) and the amplifier as it stood before its
 last change, the ordered CMFB reset gates. That change touches only the switched phases,
 which the loop bench does not run, so those tables were not repeated. The residue table was
-run again on the final netlists, as it says. The slow column of the first four tables comes
+run again on the final netlists, as it says. The tables were made before the residue bench
+was split into `residue` (gain) and `residue_startup` (start-up and reset), before the
+front end's estimated wires and the array's new trim, and before the bottom-plate drivers'
+wider VCM switches, and were not repeated since. The slow column of the first four tables comes
 from an earlier run on the schematic array with estimated wire loads, before the array and
 amplifier changes, and was not repeated. The array's own bench, `tb/cdac_ratio.sp`, sits in
 `signoff/cdac.toml` and was not run at the crossings.
