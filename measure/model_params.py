@@ -24,32 +24,45 @@ CONTROL_DELAY = 0.5e-9
 EDGE = 0.1e-9
 
 # residue amplifier run
+# Six residues against the cubic's four coefficients, so that a bad frame leaves a residual.
 WARM_UP_FRAMES = 2
-RESIDUES = [16e-3, -16e-3, 40e-3, -40e-3]
+RESIDUES = [16e-3, -16e-3, 28e-3, -28e-3, 40e-3, -40e-3]
 PLOTTED_FRAME = WARM_UP_FRAMES + 2
 SETTLING_ROWS = 181
 WAVEFORM = "amplifier_window.txt"
 LONG_RESIDUE = 40e-3
+# The run amplifies from falling edge 8 to rising edge 11 (31.25 ns), as the converter
+# does. The specification's residue gain row reads the end of the 37.5 ns phase instead.
 WINDOW = 2.5 * CLOCK
 WINDOW_RATIO = 2
 
 # sampled charge run, times within each opening's frame
-CHARGE_PERIOD = 64e-9
+# Sampling ends as on rising edge 2 and the coarse plates move as on rising edge 3, so the
+# raw plate read 1 ns before they move matches the ramp's read of the converter.
+CHARGE_PERIOD = 75e-9
 CHARGE_OPENINGS = 12
 SAMPLE_FIN = 2.45e6
 SINE_START = 20e-9
 SAMPLE_END = 25e-9
-COARSE_MOVE = 27e-9
-HELD_READ = 31e-9
-TOP_STEP = 31.5e-9
-TOP_READ = 35.5e-9
-SPLIT_OPEN = 36e-9
-FINE_BEFORE = 40e-9
-FINE_STEP = 40.5e-9
-FINE_READ = 44.5e-9
+RAW_READ = 36.5e-9
+COARSE_MOVE = 38e-9
+HELD_READ = 42e-9
+TOP_STEP = 42.5e-9
+TOP_READ = 46.5e-9
+SPLIT_OPEN = 47e-9
+FINE_BEFORE = 51e-9
+FINE_STEP = 51.5e-9
+FINE_READ = 55.5e-9
 COARSE_BITS = range(9, 3, -1)
 TOP_STEP_BIT = 3
 FINE_STEP_BIT = 2
+
+# memory run: warm-up, the far level, then one level twice, differential V
+MEMORY_LEVELS = [0.0, -0.6, 0.3, 0.3]
+MEMORY_FAR, MEMORY_AFTER_FAR, MEMORY_AFTER_SELF = 1, 2, 3
+MEMORY_HELD = 3 * CLOCK - 1e-9
+MEMORY_END = 16 * CLOCK + 0.2e-9
+MEMORY_LEAST_STEP = 0.1
 
 # comparator offset run
 OFFSET_RANGE = 20e-3
@@ -58,10 +71,11 @@ OFFSET_RUNS = 9
 SIDES = ("p", "n")
 BITS = range(9, -1, -1)
 SIDE_NAMES = (["c_b%d" % bit for bit in BITS]
-              + ["c_dum", "c_fd", "c_fb", "c_left", "c_fine", "sw_k0", "sw_k1", "sw_k2", "sw_k3"])
+              + ["c_dum", "c_fd", "c_fb", "c_left", "c_fine", "sw_k0", "sw_k1", "sw_k2", "sw_k3",
+                 "top_k0", "top_k1", "top_k2", "top_k3"])
 GLOBAL_NAMES = ["vref", "vcm", "temp_k", "sw_fin", "amp_gain", "amp_gain3", "amp_offset_v",
                 "amp_settle", "cmp_offset_v", "cmp_noise_v", "noise_sample_v", "noise_split_v",
-                "noise_amp_v", "noise_reset_v"]
+                "noise_amp_v", "noise_reset_v", "memory"]
 PARAMETER_NAMES = ["%s_%s" % (name, side) for side in SIDES for name in SIDE_NAMES] + GLOBAL_NAMES
 
 # ngspice's warnings (a singular matrix it stepped past, a fallback of the operating point)
@@ -213,7 +227,7 @@ def charge_controls(plan):
                 "stop": seconds(plan[-1]["start"] + FINE_READ + 1e-9),
                 "openings": len(plan), "frequency": "%.9g" % SAMPLE_FIN,
                 "first": seconds(plan[0]["start"]), "period": seconds(CHARGE_PERIOD),
-                "held": seconds(HELD_READ), "top": seconds(TOP_READ),
+                "raw": seconds(RAW_READ), "held": seconds(HELD_READ), "top": seconds(TOP_READ),
                 "fine_before": seconds(FINE_BEFORE), "fine": seconds(FINE_READ)}
     for side, sign in (("p", 1), ("n", -1)):
         for bit in list(COARSE_BITS) + [TOP_STEP_BIT, FINE_STEP_BIT]:
@@ -229,6 +243,57 @@ def charge_controls(plan):
                 if direction != 0:
                     moves += [(time, sign * direction), (opening["start"] + CHARGE_PERIOD, 0)]
             controls["b%s%d" % (side, bit)] = plate_levels(moves)
+    return controls
+
+
+def search_code(x, steps):
+    """Plate directions that bring x back near zero, largest step first, +1 where the p
+    plate goes to VREF."""
+    directions = []
+    for step in steps:
+        direction = -1 if x > 0 else 1
+        directions.append(direction)
+        x += direction * step
+    return directions, x
+
+
+def memory_controls(vcm, scale=None):
+    """Phase controls, clock, inputs and bottom plates of the memory run: each frame converts
+    its level with the ideal code, each bit moving on its own rising edge as the controller
+    moves it."""
+    scale = full_scale() if scale is None else scale
+    lsb = scale / 1024
+    samp, split, amp, cmp_en, changes = [], [], [], [], []
+    plates = {bit: [] for bit in BITS}
+    for k, level in enumerate(MEMORY_LEVELS):
+        edge = FIRST_FRAME + k * FRAME
+        start = edge + CONTROL_DELAY
+        samp.append((start, start + 2 * CLOCK))
+        split.append((start, start + 8.5 * CLOCK))
+        amp.append((start + 8.5 * CLOCK, start + 11 * CLOCK))
+        cmp_en += [(start + 2 * CLOCK, start + 8 * CLOCK), (start + 11 * CLOCK, start + 16 * CLOCK)]
+        changes.append((start - 2 * CLOCK, level))
+
+        coarse, residue = search_code(level, [scale / 2 ** (11 - bit) for bit in COARSE_BITS])
+        fine, _ = search_code(residue, [8 * lsb, 4 * lsb, 2 * lsb, lsb])
+        for bit, direction in zip(COARSE_BITS, coarse):
+            plates[bit].append((start + (12 - bit) * CLOCK, direction))
+        for bit, direction in zip(range(3, -1, -1), fine):
+            plates[bit].append((start + (15 - bit) * CLOCK, direction))
+        for bit in BITS:
+            plates[bit].append((start + 16 * CLOCK, 0))
+
+    controls = {"samp": pulses(samp), "split": pulses(split), "amp": pulses(amp),
+                "cmp_en": pulses(cmp_en), "clock_start": seconds(FIRST_FRAME),
+                "input_p": levels([(time, vcm + value / 2) for time, value in changes]),
+                "input_n": levels([(time, vcm - value / 2) for time, value in changes]),
+                "stop": seconds(FIRST_FRAME + (len(MEMORY_LEVELS) - 1) * FRAME + MEMORY_HELD + 1e-9),
+                "frames": len(MEMORY_LEVELS), "first": seconds(FIRST_FRAME), "frame": seconds(FRAME),
+                "held": seconds(MEMORY_HELD), "end": seconds(MEMORY_END)}
+    for side, sign in (("p", 1), ("n", -1)):
+        for bit in BITS:
+            controls["b%s%d" % (side, bit)] = plate_levels(
+                [(time, sign * direction) for time, direction in plates[bit]])
     return controls
 
 
@@ -343,16 +408,22 @@ def largest_magnitude(values):
 
 
 def amplifier_fit(left, fine):
-    """Gain, cubic term, offset and even term of the residue amplifier.
+    """Gain, cubic term, offset and even term of the residue amplifier, and the largest
+    residual of the fit at the fine node.
 
     fine = a0 + a1 r + a2 r^2 + a3 r^3 gives gain a1, cubic term a3/a1 and the offset a0/a1
     referred to the left node.
     """
+    left, fine = np.asarray(left, dtype=float), np.asarray(fine, dtype=float)
+    if len(left) <= 4:
+        raise ParameterError("%d residues leave the cubic no residual" % len(left))
     a0, a1, a2, a3 = fit_polynomial(left, fine, 3)
     if a1 <= 0:
         raise ParameterError("residue gain %.4g is not positive: the fine node must get plus "
                              "eight times the residue" % a1)
-    return {"gain": a1, "gain3": a3 / a1, "offset": a0 / a1, "gain2": a2 / a1}
+    residual = fine - (a0 + a1 * left + a2 * left ** 2 + a3 * left ** 3)
+    return {"gain": a1, "gain3": a3 / a1, "offset": a0 / a1, "gain2": a2 / a1,
+            "residual": largest_magnitude(residual)}
 
 
 def settling_error(normal, settled):
@@ -548,14 +619,18 @@ def charge_results(text, caps, plan, vref, vcm):
     measure C_total per side from small steps near VCM, then take back from each read top
     plate what the coarse plates moved on that total. What is left is the sampled voltage
     the model needs, with every nonlinear charge of the real top plate folded in.
+
+    The raw plate before the coarse plates move is fitted apart (top_k), because its junction
+    charge has not been given back yet. The model prints it at the instant where the ramp
+    reads the converter's plate, and converts with the equivalent voltage.
     """
     amplitude, frequency = one_row(text, "charge_sine", 2)
-    samples = indexed_rows(text, "charge_sample", 5, len(plan))
+    samples = indexed_rows(text, "charge_sample", 7, len(plan))
     steps = indexed_rows(text, "charge_step", 5, len(plan))
-    times, held_p, held_n, reference = samples.T
+    times, held_p, held_n, reference, raw_p, raw_n = samples.T
     result = {"amplitude": amplitude, "frequency": frequency}
     residuals, spreads = [], []
-    for column, (side, held, sign) in enumerate((("p", held_p, 1), ("n", held_n, -1))):
+    for column, (side, held, raw, sign) in enumerate((("p", held_p, raw_p, 1), ("n", held_n, raw_n, -1))):
         top_plate = [plate_step(sign * opening["top"], vref, vcm) if opening["top"] else 0.0
                      for opening in plan]
         fine_plate = [plate_step(sign * opening["fine"], vref, vcm) if opening["fine"] else 0.0
@@ -575,6 +650,10 @@ def charge_results(text, caps, plan, vref, vcm):
                                                    frequency, sign)
         for order, value in enumerate(coefficients):
             result["sw_k%d_%s" % (order, side)] = value
+        raw_coefficients, _, raw_residual = switch_fit(times, raw, reference, amplitude, frequency, sign)
+        for order, value in enumerate(raw_coefficients):
+            result["top_k%d_%s" % (order, side)] = value
+        residuals.append(raw_residual)
         result["delay_" + side] = delay
         residuals.append(residual)
         result["top_total_" + side] = top
@@ -593,6 +672,25 @@ def charge_results(text, caps, plan, vref, vcm):
     return result
 
 
+def memory_results(text):
+    """Fraction of the previous step that stays on the held top plate, from the level held
+    after the far level and after itself; the same fraction already before the sampling edge."""
+    frames = indexed_rows(text, "memory_frame", 4, len(MEMORY_LEVELS))
+    ends = indexed_rows(text, "memory_end", 2, len(MEMORY_LEVELS) - 1)
+    # the step is taken between the tracked plates, as the model takes it between samples
+    level, tracked_error, held_error = frames.T
+    tracked = level + tracked_error
+    step = tracked[MEMORY_FAR] - tracked[MEMORY_AFTER_SELF]
+    if abs(step) < MEMORY_LEAST_STEP:
+        raise ParameterError("the far level moved the held top plate by only %.4g V" % step)
+    if level[MEMORY_AFTER_FAR] != level[MEMORY_AFTER_SELF]:
+        raise ParameterError("the repeated level differs: %.9g V and %.9g V"
+                             % (level[MEMORY_AFTER_FAR], level[MEMORY_AFTER_SELF]))
+    return {"memory": (held_error[MEMORY_AFTER_FAR] - held_error[MEMORY_AFTER_SELF]) / step,
+            "tracking": (tracked_error[MEMORY_AFTER_FAR] - tracked_error[MEMORY_AFTER_SELF]) / step,
+            "final_fine": largest_magnitude(ends[:, 0])}
+
+
 def offset_results(text):
     searches = rows(text, "cmp_search", 4)
     if len(searches) != OFFSET_RUNS:
@@ -602,18 +700,21 @@ def offset_results(text):
     return {"offset": -centre, "resolution": resolution}
 
 
-FRONT_END_RUNS = ["capacitance", "amplifier", "amplifier_noise", "charge"]
+FRONT_END_RUNS = ["capacitance", "amplifier", "amplifier_noise", "charge", "memory"]
 COMPARATOR_RUNS = ["comparator_offset", "comparator_noise"]
 RUNS = FRONT_END_RUNS + COMPARATOR_RUNS
 
 
 def same_draw(logs):
-    """The front-end decks must have drawn the same mismatch sample, and so must the
-    comparator's own decks."""
-    for names, keyword, width in ((FRONT_END_RUNS, "draw", 2), (COMPARATOR_RUNS, "draw_comparator", 1)):
-        draws = {name: tuple(one_row(logs[name], keyword, width)) for name in names if name in logs}
-        if len(set(draws.values())) > 1:
-            raise ParameterError("the decks drew different mismatch samples: %s" % draws)
+    """The front-end decks must have drawn the same mismatch sample, and the comparator alone
+    must have drawn the converter's comparator."""
+    draws = {name: tuple(one_row(logs[name], "draw", 2)) for name in FRONT_END_RUNS if name in logs}
+    draws.update({name: (None, one_row(logs[name], "draw_comparator", 1)[0])
+                  for name in COMPARATOR_RUNS if name in logs})
+    amplifiers = {draw[0] for draw in draws.values() if draw[0] is not None}
+    comparators = {draw[1] for draw in draws.values()}
+    if len(amplifiers) > 1 or len(comparators) > 1:
+        raise ParameterError("the decks drew different mismatch samples: %s" % draws)
 
 
 def run_all(setting, workdir, runs=RUNS):
@@ -623,7 +724,7 @@ def run_all(setting, workdir, runs=RUNS):
               "supplies": ROOT / "tb" / "converter_supplies.spice",
               "bottom_plates": ROOT / "tb" / "bottom_plates_vcm.spice"}
     extra = {"amplifier": amplifier_controls(setting["vcm"]), "charge": charge_controls(charge_plan()),
-             "comparator_offset": offset_controls()}
+             "memory": memory_controls(setting["vcm"]), "comparator_offset": offset_controls()}
     (workdir / WAVEFORM).unlink(missing_ok=True)
     logs, cpu = {}, {}
     for name in runs:
@@ -686,6 +787,7 @@ def evaluate(logs, cpu, setting, workdir):
     amplifier = amplifier_results(logs["amplifier"])
     amp_output_noise = one_row(logs["amplifier_noise"], "amp_noise", 1)[0]
     offset = offset_results(logs["comparator_offset"])
+    memory = memory_results(logs["memory"])
     charge = charge_results(logs["charge"], caps, charge_plan(), setting["vref"], setting["vcm"])
     noise = noise_terms(setting["temp_k"], {**caps, **charge}, amplifier["gain"], amp_output_noise,
                         comparator["cmp_noise_v"])
@@ -695,7 +797,7 @@ def evaluate(logs, cpu, setting, workdir):
                   ["c_b%d_%s" % (bit, side) for bit in BITS]
                   + ["c_%s_%s" % (part, side) for part in ("dum", "fd", "fb")]}
     parameters.update({name: value for name, value in charge.items()
-                       if name.startswith(("sw_k", "c_left_", "c_fine_"))})
+                       if name.startswith(("sw_k", "top_k", "c_left_", "c_fine_"))})
     parameters.update({
         "vref": setting["vref"], "vcm": setting["vcm"], "temp_k": setting["temp_k"],
         "sw_fin": charge["frequency"],
@@ -704,13 +806,18 @@ def evaluate(logs, cpu, setting, workdir):
         "cmp_offset_v": offset["offset"], "cmp_noise_v": comparator["cmp_noise_v"],
         "noise_sample_v": noise["sample"], "noise_split_v": noise["split"],
         "noise_amp_v": noise["amp"], "noise_reset_v": noise["reset"],
+        "memory": memory["memory"],
     })
     sample = "mismatch seed %s" % setting["seed"] if setting["seed"] else "no mismatch"
     comment = ["lucidrange model parameters at corner %s, %s, from measure/model_params.py"
                % (setting["corner"], sample),
                "extracted array and schematic blocks; groups from .ac, node totals and the sampled",
-               "voltage from plate steps in a transient; the comparator's offset and noise come from",
-               "the comparator alone, which draws its own mismatch sample",
+               "voltage from plate steps in a transient",
+               "the comparator's offset and noise come from the comparator alone, which stands first",
+               "in its decks as in the converter and so draws the converter's comparator (checked)",
+               "the amplifier's gain is read after a 31.25 ns window, falling edge 8 to rising edge 11,",
+               "inside the specification's 37.5 ns amplification phase",
+               "memory: fraction of the previous step left on the held top plate before CC5 moves",
                "noise terms are estimates from kT/C and .noise"]
     path = write_parameters(workdir / "model_params.txt", parameters, comment)
 
@@ -731,12 +838,15 @@ def evaluate(logs, cpu, setting, workdir):
         figures["sw_k1_%s" % side] = parameters["sw_k1_" + side]
         figures["sw_k2_%s_per_v" % side] = parameters["sw_k2_" + side]
         figures["sw_k3_%s_per_v2" % side] = parameters["sw_k3_" + side]
+        figures["top_k1_%s" % side] = parameters["top_k1_" + side]
     figures.update({
         "sw_fit_residual_mv": charge["residual"] * 1e3,
         "sw_delay_p_ps": charge["delay_p"] * 1e12,
         "sw_delay_n_ps": charge["delay_n"] * 1e12,
         "sw_fin_mhz": charge["frequency"] / 1e6,
         "amp_gain": amplifier["gain"],
+        "amp_fit_residual_mv": amplifier["residual"] * 1e3,
+        "amp_window_ns": WINDOW * 1e9,
         "amp_gain2_per_v": amplifier["gain2"],
         "amp_gain3_per_v2": amplifier["gain3"],
         "amp_offset_mv": amplifier["offset"] * 1e3,
@@ -746,6 +856,9 @@ def evaluate(logs, cpu, setting, workdir):
         "cmp_offset_resolution_mv": offset["resolution"] * 1e3,
         "cmp_noise_uv": comparator["cmp_noise_v"] * 1e6,
         "cmp_preamp_gain": comparator["cmp_preamp_gain"],
+        "memory_pct": memory["memory"] * 100,
+        "memory_tracking_pct": memory["tracking"] * 100,
+        "memory_final_fine_mv": memory["final_fine"] * 1e3,
     })
     for part, value in noise.items():
         figures["noise_%s_uv" % part] = value * 1e6

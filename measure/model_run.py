@@ -45,26 +45,28 @@ def build(workdir):
 
 
 def read_codes(path, count):
-    """Input levels and codes from the testbench's file, one 'level code' pair a line."""
+    """Input levels, codes and held differential top plates from the testbench's file, one
+    'level code top' line a conversion."""
     path = Path(path)
     if not path.is_file():
         raise ModelRunError("no codes file %s" % path)
-    levels, codes = [], []
+    levels, codes, tops = [], [], []
     for number, line in enumerate(path.read_text().splitlines(), 1):
         words = line.split()
         try:
-            if len(words) != 2:
+            if len(words) != 3:
                 raise ValueError
-            level, code = float(words[0]), int(words[1])
+            level, code, top = float(words[0]), int(words[1]), float(words[2])
         except ValueError:
             raise ModelRunError("%s line %d cannot be read: %r" % (path, number, line))
-        if not math.isfinite(level) or not 0 <= code <= 1023:
+        if not math.isfinite(level) or not math.isfinite(top) or not 0 <= code <= 1023:
             raise ModelRunError("%s line %d is out of range: %r" % (path, number, line))
         levels.append(level)
         codes.append(code)
+        tops.append(top)
     if len(codes) != count:
         raise ModelRunError("%s holds %d codes, not %d" % (path, len(codes), count))
-    return levels, codes
+    return levels, codes, tops
 
 
 def nyquist_cycles(points):
@@ -108,8 +110,9 @@ def _simulate(params_path, workdir, seed, noise, arguments, count, tag):
     if "full_scale_v" not in figures:
         raise ModelRunError("the model printed no full scale:\n%s" % log)
 
-    levels, codes = read_codes(codes_path, count)
+    levels, codes, tops = read_codes(codes_path, count)
     figures["cpu_s"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    figures["tops"] = tops
     return levels, codes, figures
 
 
@@ -135,6 +138,12 @@ def run_ramp(params_path, levels, workdir, seed, noise):
     """Codes of the model for a list of differential input levels (V), one conversion each."""
     codes, _ = _run_levels(params_path, levels, workdir, seed, noise, "ramp")
     return codes
+
+
+def run_ramp_tops(params_path, levels, workdir, seed, noise):
+    """Codes and held differential top plates (V, 1 ns before CC5 moves) of the model."""
+    codes, figures = _run_levels(params_path, levels, workdir, seed, noise, "ramp")
+    return codes, figures["tops"]
 
 
 def full_scale(params_path, workdir):

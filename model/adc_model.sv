@@ -2,8 +2,9 @@
 // Each side's top plate is a floating node whose voltage moves by C dV / C_total when a
 // bottom plate moves. The left and fine nodes are one node until the split opens, the
 // residue amplifier then drives the fine node to eight times the left node's residue, and
-// the fine search moves the fine node alone. Sampling distortion, offsets and noise come
-// from the parameter file (+params=PATH), or from nominal values without it.
+// the fine search moves the fine node alone. Sampling distortion, offsets, noise and the
+// held top plate's memory of the previous conversion come from the parameter file
+// (+params=PATH), or from nominal values without it.
 `timescale 1ns / 1ps
 
 module adc_model (
@@ -32,12 +33,14 @@ module adc_model (
   real c_group [0:1][0:9];
   real c_dum [0:1], c_fd [0:1], c_fb [0:1], c_left [0:1], c_fine [0:1];
   real sw_k0 [0:1], sw_k1 [0:1], sw_k2 [0:1], sw_k3 [0:1];
+  real top_k0 [0:1], top_k1 [0:1], top_k2 [0:1], top_k3 [0:1];
   real c_left_total [0:1], c_fine_total [0:1];
 
   real vref, vcm, temp_k, sw_fin;
   real amp_gain, amp_gain3, amp_offset_v, amp_settle;
   real cmp_offset_v, cmp_noise_v;
   real noise_sample_v, noise_split_v, noise_amp_v, noise_reset_v;
+  real memory;
 
   real full_scale, lsb;
   bit  ready = 0;
@@ -47,6 +50,7 @@ module adc_model (
 
   // node state
   real v_left [0:1], v_fine [0:1];
+  real v_previous [0:1], v_raw [0:1], v_raw_previous [0:1];
   real v_bottom [0:1][0:9];
   real residue, amp_noise;
   logic samp_was = 1'b0, split_was = 1'b0, amp_was = 1'b0;
@@ -119,6 +123,10 @@ module adc_model (
       add_entry({"sw_k1_", side_name(side)}, 1.0);
       add_entry({"sw_k2_", side_name(side)}, 0.0);
       add_entry({"sw_k3_", side_name(side)}, 0.0);
+      add_entry({"top_k0_", side_name(side)}, 0.0);
+      add_entry({"top_k1_", side_name(side)}, 1.0);
+      add_entry({"top_k2_", side_name(side)}, 0.0);
+      add_entry({"top_k3_", side_name(side)}, 0.0);
     end
     add_entry("vref", 1.0);
     add_entry("vcm", 0.5);
@@ -134,6 +142,7 @@ module adc_model (
     add_entry("noise_split_v", 58e-6);
     add_entry("noise_amp_v", 70e-6);
     add_entry("noise_reset_v", 50e-6);
+    add_entry("memory", 0.0);
   endtask
 
   // Full scale is 64 coarse LSB, and the six coarse steps add up to 31.5 of them.
@@ -169,6 +178,10 @@ module adc_model (
       sw_k1[side]  = lookup({"sw_k1_", side_name(side)});
       sw_k2[side]  = lookup({"sw_k2_", side_name(side)});
       sw_k3[side]  = lookup({"sw_k3_", side_name(side)});
+      top_k0[side] = lookup({"top_k0_", side_name(side)});
+      top_k1[side] = lookup({"top_k1_", side_name(side)});
+      top_k2[side] = lookup({"top_k2_", side_name(side)});
+      top_k3[side] = lookup({"top_k3_", side_name(side)});
     end
     vref           = lookup("vref");
     vcm            = lookup("vcm");
@@ -184,6 +197,7 @@ module adc_model (
     noise_split_v  = lookup("noise_split_v");
     noise_amp_v    = lookup("noise_amp_v");
     noise_reset_v  = lookup("noise_reset_v");
+    memory         = lookup("memory");
 
     // node totals
     for (int side = 0; side < 2; side++) begin
@@ -195,6 +209,9 @@ module adc_model (
         v_bottom[side][i] = vcm;
       v_left[side] = vcm;
       v_fine[side] = vcm;
+      v_previous[side] = vcm;
+      v_raw[side] = vcm;
+      v_raw_previous[side] = vcm;
     end
 
     coarse_sum = 0.0;
@@ -213,6 +230,7 @@ module adc_model (
     $display("adc_model: fine_lsb_ratio %.5f", fine_lsb);
     $display("adc_model: left_over_fb %.4f %.4f", c_left_total[0] / c_fb[0], c_left_total[1] / c_fb[1]);
     $display("adc_model: amp_settle %.3e", amp_settle);
+    $display("adc_model: memory %.4e", memory);
     $display("adc_model: temp_k %.2f sw_fin %.4e", temp_k, sw_fin);
     $display("adc_model: seed %0d noise %0d", seed, noise_on);
     ready = 1;
@@ -230,6 +248,19 @@ module adc_model (
     real x;
     x = (side == 0 ? vinp : vinn) - vcm;
     return vcm + sw_k0[side] + sw_k1[side] * x + sw_k2[side] * x * x + sw_k3[side] * x * x * x;
+  endfunction
+
+  // The raw plate before any capacitor moves still holds the junctions' charge, which the
+  // equivalent sample above has folded in. It is kept only for the testbench's printout.
+  function automatic real raw_top(int side);
+    real x;
+    x = (side == 0 ? vinp : vinn) - vcm;
+    return vcm + top_k0[side] + top_k1[side] * x + top_k2[side] * x * x + top_k3[side] * x * x * x;
+  endfunction
+
+  // differential raw top plate as held, for the testbench
+  function automatic real held_top();
+    return v_raw[0] - v_raw[1];
   endfunction
 
   // residue amplifier, input referred to the left node
@@ -291,10 +322,23 @@ module adc_model (
     #0;
     wait (ready);
 
+    // The held plate keeps a fraction of the step from the previous sample, as the
+    // transistors' plate does once the preamplifier turns on against it.
     if (samp_was && !samp) begin
       noise = gaussian(noise_sample_v);
-      v_left[0] = tracked(0) + noise / 2.0;
-      v_left[1] = tracked(1) - noise / 2.0;
+      for (int side = 0; side < 2; side++) begin
+        real now;
+        now = tracked(side);
+        v_left[side] = now + memory * (v_previous[side] - now);
+        v_previous[side] = now;
+        now = raw_top(side);
+        v_raw[side] = now + memory * (v_raw_previous[side] - now);
+        v_raw_previous[side] = now;
+      end
+      v_left[0] += noise / 2.0;
+      v_left[1] -= noise / 2.0;
+      v_raw[0] += noise / 2.0;
+      v_raw[1] -= noise / 2.0;
       v_fine[0] = v_left[0];
       v_fine[1] = v_left[1];
     end

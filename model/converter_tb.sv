@@ -4,6 +4,7 @@
 module converter_tb;
 
   localparam real CLOCK_PERIOD = 12.5;
+  localparam real HELD_READ = 11.5;  // after the sampling edge, 1 ns before CC5 moves
   localparam real TWO_PI = 6.283185307179586;
   localparam int  MAX_LEVELS = 65536;
 
@@ -91,7 +92,7 @@ module converter_tb;
 
   initial begin
     int  fd;
-    real sampled;
+    real sampled, held;
 
     vinp = 0.0;
     vinn = 0.0;
@@ -147,12 +148,14 @@ module converter_tb;
       #1;
       if (k + 1 < count)
         set_input(levels[k + 1]);
+      #(HELD_READ - 1.0);
+      held = analog.held_top();
 
       @(posedge valid);
       @(negedge clk);
       if (^code === 1'bx)
         $fatal(1, "converter_tb: unknown code at conversion %0d", k);
-      $fdisplay(fd, "%.9e %0d", sampled, code);
+      $fdisplay(fd, "%.9e %0d %.9e", sampled, code, held);
     end
 
     $fclose(fd);

@@ -24,6 +24,14 @@ Eight-level ramp: whole converter on transistors with the controller in d_cosim
 .param level15 = 972.875
 .param level16 = 766.5
 
+* Off-centre levels, converted after the eight-level ramp and kept out of its endpoint fit.
+* A model error under half an LSB leaves a bin-centre code alone, so these sit 0.1 to 0.45
+* LSB from their centres, two below mid-scale and two above, to show it.
+.param level17 = 200.6
+.param level18 = 380.9
+.param level19 = 600.2
+.param level20 = 850.05
+
 .param tconv = 200n
 .param tstep = 2n
 .param split_skew = 1p
@@ -50,19 +58,25 @@ vdiff vd 0 pwl(
 + {13*tconv-120n} {(level12-512)*lsb} {13*tconv-120n+tstep} {(level13-512)*lsb}
 + {14*tconv-120n} {(level13-512)*lsb} {14*tconv-120n+tstep} {(level14-512)*lsb}
 + {15*tconv-120n} {(level14-512)*lsb} {15*tconv-120n+tstep} {(level15-512)*lsb}
-+ {16*tconv-120n} {(level15-512)*lsb} {16*tconv-120n+tstep} {(level16-512)*lsb} )
++ {16*tconv-120n} {(level15-512)*lsb} {16*tconv-120n+tstep} {(level16-512)*lsb}
++ {17*tconv-120n} {(level16-512)*lsb} {17*tconv-120n+tstep} {(level17-512)*lsb}
++ {18*tconv-120n} {(level17-512)*lsb} {18*tconv-120n+tstep} {(level18-512)*lsb}
++ {19*tconv-120n} {(level18-512)*lsb} {19*tconv-120n+tstep} {(level19-512)*lsb}
++ {20*tconv-120n} {(level19-512)*lsb} {20*tconv-120n+tstep} {(level20-512)*lsb} )
 
-.option method=gear reltol=1e-3
-.save v(valid) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
+.option method=gear reltol=1e-3 klu
+.save v(valid) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(samp)
++ v(xadc.left_p) v(xadc.left_n)
 + i(vsupply) i(vrefsrc) i(vcmsrc) v(vdd) v(vref_src) v(vcm_src)
 
 .control
 set num_threads=1
-tran 0.2n 3470n
+set numdgt=10
+tran 0.2n 4270n
 
 * codes, read 6 ns into each valid cycle
 let k = 0
-while k < 17
+while k < 21
   let edge = k + 1
   meas tran t_valid when v(valid)=0.6 rise=$&edge
   let t_read = t_valid + 6n
@@ -79,7 +93,23 @@ while k < 17
   let k = k + 1
 end
 
-* power over the fourteen measured conversions
+* held differential top plate 1 ns before rising edge 3, where CC5 first moves
+* Rising edge 2 is the last clock edge before samp falls, and the clock's edges cross
+* mid-supply 25.05 ns plus whole periods.
+let k = 0
+while k < 21
+  let edge = k + 1
+  meas tran t_samp when v(samp)=0.6 fall=$&edge
+  let cycles = floor((t_samp - 25.05n) / 12.5n)
+  let t_top = 25.05n + (cycles + 1) * 12.5n - 1n
+  meas tran top_p find v(xadc.left_p) at=$&t_top
+  meas tran top_n find v(xadc.left_n) at=$&t_top
+  let top = top_p - top_n
+  echo "ramp_top $&k $&t_top $&top"
+  let k = k + 1
+end
+
+* power over the fourteen conversions of the eight-level ramp
 let pw_vdd = -v(vdd) * i(vsupply)
 let pw_vref = -v(vref_src) * i(vrefsrc)
 let pw_vcm = -v(vcm_src) * i(vcmsrc)

@@ -39,6 +39,22 @@ def test_amplifier_gain_cubic_and_offset(gain):
     assert fit["offset"] == pytest.approx(offset, rel=1e-6)
 
 
+def test_amplifier_fit_has_a_residual():
+    residues = np.array(model_params.RESIDUES)
+    assert len(residues) > 4
+    fine = 8.0 * residues
+    assert model_params.amplifier_fit(residues, fine)["residual"] == pytest.approx(0.0, abs=1e-12)
+    fine[2] += 2e-3
+    residual = model_params.amplifier_fit(residues, fine)["residual"]
+    assert 0.5e-3 < residual < 2e-3
+
+
+def test_amplifier_fit_on_four_residues_fails():
+    residues = np.array([16e-3, -16e-3, 40e-3, -40e-3])
+    with pytest.raises(model_params.ParameterError, match="no residual"):
+        model_params.amplifier_fit(residues, 8 * residues)
+
+
 def test_inverted_amplifier_fails():
     residues = np.array(model_params.RESIDUES)
     with pytest.raises(model_params.ParameterError, match="not positive"):
@@ -136,17 +152,18 @@ CAPS = {"c_b%d_%s" % (bit, side): value for side in ("p", "n") for bit, value in
 CAPS.update({"c_dum_p": 70e-15, "c_dum_n": 58e-15, "c_fd_p": 123e-15, "c_fd_n": 122e-15})
 
 
-def charge_log(totals, fine_totals, k, delay=0.4e-9, vref=1.0, vcm=0.5, caps=CAPS):
-    """Log of a linear top plate with the given totals and sampled-voltage cubic."""
+def charge_log(totals, fine_totals, k, delay=0.4e-9, vref=1.0, vcm=0.5, caps=CAPS, raw_k=(0, 1, 0, 0)):
+    """Log of a linear top plate with the given totals, sampled-voltage cubic and raw-plate cubic."""
     plan = model_params.charge_plan()
     amplitude, frequency = model_params.sample_amplitude(), model_params.SAMPLE_FIN
     lines = ["charge_sine %.9g %.9g" % (amplitude, frequency)]
     for index, opening in enumerate(plan):
         instant = opening["instant"]
-        held, top, fine = [], [], []
+        held, top, fine, raw = [], [], [], []
         for side, sign in (("p", 1), ("n", -1)):
             x = sign * model_params.sine_input(instant - delay, amplitude, frequency)
             sampled = vcm + k[0] + k[1] * x + k[2] * x ** 2 + k[3] * x ** 3
+            raw.append(vcm + raw_k[0] + raw_k[1] * x + raw_k[2] * x ** 2 + raw_k[3] * x ** 3)
             moved = sum(caps["c_b%d_%s" % (bit, side)] * model_params.plate_step(sign * d, vref, vcm)
                         for bit, d in zip(model_params.COARSE_BITS, opening["coarse"]))
             held.append(sampled + moved / totals[side])
@@ -154,7 +171,8 @@ def charge_log(totals, fine_totals, k, delay=0.4e-9, vref=1.0, vcm=0.5, caps=CAP
                        / totals[side] if opening["top"] else 0.0)
             fine.append(caps["c_b2_" + side] * model_params.plate_step(sign * opening["fine"], vref, vcm)
                         / fine_totals[side] if opening["fine"] else 0.0)
-        lines.append("charge_sample %d %.12g %.12g %.12g %.12g" % (index, instant, held[0], held[1], vcm))
+        lines.append("charge_sample %d %.12g %.12g %.12g %.12g %.12g %.12g"
+                     % (index, instant, held[0], held[1], vcm, raw[0], raw[1]))
         lines.append("charge_step %d %.12g %.12g %.12g %.12g" % (index, top[0], top[1], fine[0], fine[1]))
     return "\n".join(lines) + "\n", plan
 
@@ -162,7 +180,8 @@ def charge_log(totals, fine_totals, k, delay=0.4e-9, vref=1.0, vcm=0.5, caps=CAP
 def test_charge_results_recover_the_top_plate():
     totals, fine_totals = {"p": 1.91e-12, "n": 1.92e-12}, {"p": 632e-15, "n": 637e-15}
     k = [11e-3, 0.98, 1e-3, 2e-3]
-    text, plan = charge_log(totals, fine_totals, k)
+    raw_k = [9e-3, 0.99, -2e-3, 1e-3]
+    text, plan = charge_log(totals, fine_totals, k, raw_k=raw_k)
     result = model_params.charge_results(text, CAPS, plan, 1.0, 0.5)
     for side in ("p", "n"):
         assert result["top_total_" + side] == pytest.approx(totals[side], rel=1e-6)
@@ -173,6 +192,8 @@ def test_charge_results_recover_the_top_plate():
             fine_totals[side] - 399.7e-15 - CAPS["c_fd_" + side], rel=1e-6)
         coefficients = [result["sw_k%d_%s" % (order, side)] for order in range(4)]
         assert coefficients == pytest.approx(k, rel=1e-3, abs=1e-5)
+        raw = [result["top_k%d_%s" % (order, side)] for order in range(4)]
+        assert raw == pytest.approx(raw_k, rel=2e-2, abs=2e-5)
         assert result["delay_" + side] == pytest.approx(0.4e-9, abs=5e-12)
     assert abs(result["residual"]) < 1e-5
     assert abs(result["step_spread"]) < 1e-6
@@ -403,6 +424,135 @@ def test_parameter_file_needs_every_name(tmp_path):
 
 def test_contract_names():
     names = set(model_params.PARAMETER_NAMES)
-    assert len(names) == len(model_params.PARAMETER_NAMES) == 2 * 19 + 14
+    assert len(names) == len(model_params.PARAMETER_NAMES) == 2 * 23 + 15
+    assert "memory" in names
     for side in ("p", "n"):
         assert {"c_b9_" + side, "c_b0_" + side, "c_left_" + side, "sw_k3_" + side} <= names
+
+
+# memory run
+
+def memory_log(memory, tracking=0.0, frames=None, ends=None, level_shift=0.0):
+    """Log of a top plate that keeps a fraction of the step from the previous held level."""
+    levels = model_params.MEMORY_LEVELS
+    frames = len(levels) if frames is None else frames
+    ends = len(levels) - 1 if ends is None else ends
+    lines = []
+    for k in range(frames):
+        before = levels[k - 1] if k else 0.0
+        level = levels[k] + (level_shift if k == model_params.MEMORY_AFTER_SELF else 0.0)
+        held = memory * (before - level) - 1e-3
+        tracked = tracking * (before - level)
+        lines.append("memory_frame %d %.9g %.9g %.9g" % (k, level, tracked, held))
+    lines += ["memory_end %d %.9g" % (k, 2e-3 * (-1) ** k) for k in range(ends)]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("memory", [1e-3, -2e-3])
+def test_memory_from_the_level_after_the_far_one(memory):
+    result = model_params.memory_results(memory_log(memory, tracking=memory / 4))
+    # the far level's own plate lags its predecessor too, which moves the step slightly
+    step = -0.9 + memory / 4 * 0.6
+    assert result["memory"] == pytest.approx(-0.9 * memory / step, rel=1e-9)
+    assert result["memory"] == pytest.approx(memory, rel=2e-3)
+    assert result["tracking"] == pytest.approx(-0.9 * memory / 4 / step, rel=1e-9)
+    assert result["final_fine"] == pytest.approx(2e-3)
+
+
+def test_memory_needs_every_frame():
+    with pytest.raises(model_params.ParameterError, match="memory_frame"):
+        model_params.memory_results(memory_log(1e-3, frames=3))
+    with pytest.raises(model_params.ParameterError, match="memory_end"):
+        model_params.memory_results(memory_log(1e-3, ends=2))
+
+
+def test_memory_needs_the_same_level_twice():
+    with pytest.raises(model_params.ParameterError, match="repeated level"):
+        model_params.memory_results(memory_log(1e-3, level_shift=1e-3))
+
+
+def test_memory_needs_a_far_level(monkeypatch):
+    monkeypatch.setattr(model_params, "MEMORY_LEVELS", [0.0, 0.25, 0.3, 0.3])
+    with pytest.raises(model_params.ParameterError, match="far level"):
+        model_params.memory_results(memory_log(1e-3))
+
+
+def test_memory_plates_follow_the_controller():
+    scale = 1.37
+    controls = model_params.memory_controls(0.5, scale)
+    assert len(model_params.MEMORY_LEVELS) == 4
+    assert model_params.MEMORY_LEVELS[2] == model_params.MEMORY_LEVELS[3]
+    assert abs(model_params.MEMORY_LEVELS[1] - model_params.MEMORY_LEVELS[2]) > scale / 2
+    # CC5 of the far level (negative: p plate up) moves 0.5 ns after rising edge 3 of frame 1
+    edge3 = model_params.FIRST_FRAME + model_params.FRAME + 3 * model_params.CLOCK
+    assert "%s {vcm} %s {vref}" % (model_params.seconds(edge3 + 0.5e-9), model_params.seconds(edge3 + 0.6e-9)) \
+        in controls["bp9"]
+    assert "%s {vcm} %s 0" % (model_params.seconds(edge3 + 0.5e-9), model_params.seconds(edge3 + 0.6e-9)) \
+        in controls["bn9"]
+    # CF0 moves on rising edge 15, and every plate is back on VCM as the next frame samples
+    edge15 = model_params.FIRST_FRAME + model_params.FRAME + 15 * model_params.CLOCK
+    assert model_params.seconds(edge15 + 0.5e-9) + " {vcm}" in controls["bp0"]
+    assert controls["bp5"].rstrip().endswith("{vcm}")
+
+
+@pytest.mark.parametrize("x", [-0.6, -0.2, 0.0, 0.3, 0.66])
+def test_search_code_lands_within_its_last_step(x):
+    scale = 1.37
+    lsb = scale / 1024
+    coarse, residue = model_params.search_code(x, [scale / 2 ** (11 - bit) for bit in model_params.COARSE_BITS])
+    fine, left = model_params.search_code(residue, [8 * lsb, 4 * lsb, 2 * lsb, lsb])
+    assert abs(residue) <= scale / 128 + 1e-12
+    assert abs(left) <= lsb + 1e-12
+    assert len(coarse) == 6 and len(fine) == 4
+
+
+def test_memory_deck_gets_every_marker():
+    common = {name: "x" for name in ("header", "netlist", "front_end_blocks", "supplies", "integration")}
+    template = (model_params.DECKS / "memory.sp").read_text()
+    deck = model_params.fill(template, {**common, **model_params.memory_controls(0.5)})
+    assert "@" not in deck.replace("@n.", "")
+
+
+# draws and decks
+
+def draw_logs(comparator_alone):
+    logs = {name: "draw 1e-3 -2e-3\n" for name in model_params.FRONT_END_RUNS}
+    logs.update({name: "draw_comparator %g\n" % comparator_alone for name in model_params.COMPARATOR_RUNS})
+    return logs
+
+
+def test_comparator_alone_draws_the_converters_comparator():
+    model_params.same_draw(draw_logs(-2e-3))
+
+
+@pytest.mark.parametrize("names", [("comparator_offset",), ("comparator_noise",),
+                                   ("comparator_noise", "comparator_offset")])
+def test_comparator_alone_with_another_draw_fails(names):
+    logs = draw_logs(-2e-3)
+    for name in names:
+        logs[name] = "draw_comparator 3e-3\n"
+    with pytest.raises(model_params.ParameterError, match="different mismatch"):
+        model_params.same_draw(logs)
+
+
+@pytest.mark.parametrize("name", ["capacitance", "memory"])
+def test_front_end_with_another_draw_fails(name):
+    logs = draw_logs(-2e-3)
+    logs[name] = "draw 1.5e-3 -2e-3\n"
+    with pytest.raises(model_params.ParameterError, match="different mismatch"):
+        model_params.same_draw(logs)
+
+
+def test_klu_in_transient_decks_only():
+    for deck in model_params.DECKS.glob("*.sp"):
+        text = deck.read_text().lower()
+        options = " ".join(line for line in text.splitlines() if line.startswith(".option"))
+        if "\nnoise " in text:
+            assert "klu" not in options, deck.name
+        if "\ntran " in text:
+            assert "klu" in options, deck.name
+
+
+def test_amplifier_noise_from_one_fft_bin():
+    text = (model_params.DECKS / "amplifier_noise.sp").read_text()
+    assert "noise v(xadc.fine_p, xadc.fine_n) vin dec 10 1.2k 10g" in text

@@ -29,12 +29,14 @@ def plan_parameters():
             "c_dum_" + side: 8 * UNIT, "c_fd_" + side: 16 * UNIT, "c_fb_" + side: 19 * UNIT,
             "c_left_" + side: 0.0, "c_fine_" + side: 0.0,
             "sw_k0_" + side: 0.0, "sw_k1_" + side: 1.0, "sw_k2_" + side: 0.0, "sw_k3_" + side: 0.0,
+            "top_k0_" + side: 0.0, "top_k1_" + side: 1.0, "top_k2_" + side: 0.0, "top_k3_" + side: 0.0,
         })
     values.update({
         "vref": 1.0, "vcm": 0.5, "temp_k": 300.15, "sw_fin": 2.5e6,
         "amp_gain": 8.0, "amp_gain3": 0.0, "amp_offset_v": 0.0, "amp_settle": 0.0,
         "cmp_offset_v": 0.0, "cmp_noise_v": 0.25e-3,
         "noise_sample_v": 83e-6, "noise_split_v": 58e-6, "noise_amp_v": 70e-6, "noise_reset_v": 50e-6,
+        "memory": 0.0,
     })
     return values
 
@@ -73,12 +75,13 @@ def test_missing_codes_file_raises(tmp_path):
 
 
 @pytest.mark.parametrize("text", [
-    "0.1 512\n0.2\n",
-    "0.1 512\n0.2 5x3\n",
-    "0.1 512\n0.2 513 7\n",
-    "0.1 512\n0.2 1024\n",
-    "0.1 512\n",
-    "0.1 512\n0.2 513\n0.3 514\n",
+    "0.1 512 0.1\n0.2 513\n",
+    "0.1 512 0.1\n0.2 5x3 0.2\n",
+    "0.1 512 0.1\n0.2 513 0.2 7\n",
+    "0.1 512 0.1\n0.2 1024 0.2\n",
+    "0.1 512 0.1\n0.2 513 nan\n",
+    "0.1 512 0.1\n",
+    "0.1 512 0.1\n0.2 513 0.2\n0.3 514 0.3\n",
 ])
 def test_garbled_or_short_codes_file_raises(tmp_path, text):
     path = tmp_path / "codes.txt"
@@ -89,8 +92,8 @@ def test_garbled_or_short_codes_file_raises(tmp_path, text):
 
 def test_codes_file_reads_back(tmp_path):
     path = tmp_path / "codes.txt"
-    path.write_text("-1.5e-01 400\n2.0e-01 660\n")
-    assert model_run.read_codes(path, 2) == ([-0.15, 0.2], [400, 660])
+    path.write_text("-1.5e-01 400 -1.49e-01\n2.0e-01 660 1.98e-01\n")
+    assert model_run.read_codes(path, 2) == ([-0.15, 0.2], [400, 660], [-0.149, 0.198])
 
 
 def test_nyquist_cycles():
@@ -140,3 +143,54 @@ def test_missing_parameter_is_fatal(workdir, tmp_path):
     path = write_parameters(tmp_path / "short.txt", values)
     with pytest.raises(model_run.ModelRunError, match="amp_gain"):
         model_run.run_ramp(path, [0.0], workdir, 1, False)
+
+
+# memory of the held top plate
+
+MEMORY_LEVELS = [0.0, -0.6, 0.3, 0.3, 0.5, -0.2]
+
+
+def test_held_top_plate_follows_the_input_without_memory(workdir, plan_file):
+    _, tops = model_run.run_ramp_tops(plan_file, MEMORY_LEVELS, workdir, 1, False)
+    assert tops == pytest.approx(MEMORY_LEVELS, abs=1e-12)
+
+
+@pytest.mark.parametrize("memory", [2e-3, -1e-3])
+def test_memory_keeps_its_fraction_of_the_previous_step(workdir, tmp_path, memory):
+    values = plan_parameters()
+    values["memory"] = memory
+    path = write_parameters(tmp_path / "memory.txt", values)
+    _, tops = model_run.run_ramp_tops(path, MEMORY_LEVELS, workdir, 1, False)
+    previous = [0.0] + MEMORY_LEVELS[:-1]
+    expected = [now + memory * (before - now) for now, before in zip(MEMORY_LEVELS, previous)]
+    assert tops == pytest.approx(expected, abs=1e-12)
+    # the same level held twice keeps nothing the second time
+    assert tops[3] == pytest.approx(0.3, abs=1e-12)
+    assert tops[2] - tops[3] == pytest.approx(memory * -0.9, rel=1e-9)
+
+
+def test_memory_shifts_the_code_by_its_share_of_the_step(workdir, tmp_path):
+    # 2 % of a step of 600 LSB is 12 LSB, so the level after the far one reads 12 codes low
+    lsb = 384 / 228 / 1024
+    levels = [-300.0 * lsb, 300.5 * lsb, 300.5 * lsb]
+    values = plan_parameters()
+    quiet = model_run.run_ramp(write_parameters(tmp_path / "none.txt", values), levels, workdir, 1, False)
+    values["memory"] = 0.02
+    remembering = model_run.run_ramp(write_parameters(tmp_path / "some.txt", values), levels, workdir, 1, False)
+    assert quiet[1:] == [812, 812]
+    assert remembering[1] == quiet[1] - 12
+    assert remembering[2] == quiet[2]
+
+
+def test_printed_plate_is_the_raw_fit_and_conversion_the_equivalent(workdir, tmp_path):
+    # a raw plate 1 % above the input and 2 mV up on the p side, while the codes follow
+    # the equivalent sample alone
+    values = plan_parameters()
+    values.update({"top_k1_p": 1.01, "top_k1_n": 1.01, "top_k0_p": 2e-3})
+    path = write_parameters(tmp_path / "raw.txt", values)
+    levels = [0.1, -0.3, 0.45]
+    codes, tops = model_run.run_ramp_tops(path, levels, workdir, 1, False)
+    assert tops == pytest.approx([1.01 * level + 2e-3 for level in levels], abs=1e-12)
+    plain = model_run.run_ramp(write_parameters(tmp_path / "plain.txt", plan_parameters()), levels,
+                               workdir, 1, False)
+    assert codes == plain

@@ -30,13 +30,13 @@ rinp vin_src vinp 50
 rinn vin_src vinn 50
 
 * Bench-only DC paths, as in the loop bench: the summing nodes and the CMFB sense node reach
-* only capacitors and gates, so 10 MOhm across each Cfb and 20 MOhm from each output to ctrl
+* only capacitors and gates, so 1 GOhm across each Cfb and 10 GOhm from each output to ctrl
 * put the operating point where the switched steady state leaves it. Their corners sit near
-* 12 kHz and 200 kHz, below the 1 MHz where the noise is integrated from.
-rdcp xadc.fbin_p xadc.fbout_p 10meg
-rdcn xadc.fbin_n xadc.fbout_n 10meg
-rdcsp xadc.xamp.ctrl xadc.fbout_p 20meg
-rdcsn xadc.xamp.ctrl xadc.fbout_n 20meg
+* 120 Hz and 400 Hz, below the FFT's first bin where the noise is integrated from.
+rdcp xadc.fbin_p xadc.fbout_p 1g
+rdcn xadc.fbin_n xadc.fbout_n 1g
+rdcsp xadc.xamp.ctrl xadc.fbout_p 10g
+rdcsn xadc.xamp.ctrl xadc.fbout_n 10g
 
 .option rshunt=1e12
 .control
@@ -44,10 +44,11 @@ set num_threads=1
 set numdgt=10
 option sparse
 
-* Fine-node noise as SW2 opens, integrated from 1 MHz, so the 1/f part below a few frames
-* is left out. The input source only names the reference; its gain through the open
-* sampling switch is not used.
-noise v(xadc.fine_p, xadc.fine_n) vin dec 10 1meg 10g
+* Fine-node noise as SW2 opens, integrated from one bin of the 4096-point FFT at 5 MS/s
+* (1.22 kHz), because the amplifier is not auto-zeroed and its 1/f noise down there lands in
+* the record. The input source only names the reference; its gain through the open sampling
+* switch is not used.
+noise v(xadc.fine_p, xadc.fine_n) vin dec 10 1.2k 10g
 echo "amp_noise $&onoise_total"
 
 let draw_amplifier = @n.xadc.xamp.xm1.nsg13_lv_pmos[delvto]

@@ -86,16 +86,20 @@ tran 0.2n @stop@ 0 2n
 echo "charge_sine $&amplitude $&fin"
 
 * Per opening: the sampling instant, the top plate at the coarse code, its step from CF3,
-* and the fine node's step from CF2. Each read comes 4 ns after its move.
+* and the fine node's step from CF2, each read 4 ns after its move, and the raw top plate
+* 1 ns before the coarse plates move.
 let k = 0
 while k < @openings@
   let edge = k + 1
   let start = @first@ + k * @period@
   meas tran t_open when v(samp)=0.6 fall=$&edge
+  let t_raw = start + @raw@
   let t_held = start + @held@
   let t_top = start + @top@
   let t_fine_before = start + @fine_before@
   let t_fine = start + @fine@
+  meas tran raw_p find v(left_p) at=$&t_raw
+  meas tran raw_n find v(left_n) at=$&t_raw
   meas tran held_p find v(left_p) at=$&t_held
   meas tran held_n find v(left_n) at=$&t_held
   meas tran ref_cm find v(vcm) at=$&t_held
@@ -109,7 +113,7 @@ while k < @openings@
   let top_step_n = top_n - held_n
   let fine_step_p = after_p - before_p
   let fine_step_n = after_n - before_n
-  echo "charge_sample $&k $&t_open $&held_p $&held_n $&ref_cm"
+  echo "charge_sample $&k $&t_open $&held_p $&held_n $&ref_cm $&raw_p $&raw_n"
   echo "charge_step $&k $&top_step_p $&top_step_n $&fine_step_p $&fine_step_n"
   let k = k + 1
 end

@@ -45,7 +45,7 @@ xload_n load_y out vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps
 xload_p load_y out vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xwire_out out vss cparasitic c=3f
 
-.option reltol=1e-3
+.option reltol=1e-3 klu
 .control
 set num_threads=1
 set numdgt=10
