@@ -17,12 +17,27 @@ $(VVP): $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ -s sar_ctrl_cosim $(RTL)
 
+# Benches run while working keep their folders under build/sim, so that a `signoff run` in
+# build/signoff stays for the datasheet. signoff sim shows only the figures, so each target
+# prints the ramp's per-level lines and the model's figures from the run folder afterwards.
+SIM_OUT ?= build/sim
+RAMP_LINES := ^ramp (level|conversion)|^(code_error_lsb|power_mw|code_diff|top_diff|memory_pct)
+FFT_LINES := ^(memory_pct|noise_total_uv|full_scale_v|sndr_db|sfdr_db|enob) =
+
+# ramp at one corner: signoff sim, then its lines, keeping the simulation's exit status
+define ramp_at
+	status=0; signoff sim $(CONFIG) ramp --corner $(1) --samples 0 --out $(SIM_OUT)/ramp_$(1) || status=$$?; \
+	echo "ramp at $(1), transistors and model (from $(SIM_OUT)/ramp_$(1)):"; \
+	grep -h -E "$(RAMP_LINES)" $(SIM_OUT)/ramp_$(1)/spec/ramp/$(1)/command.log || status=1; \
+	exit $$status
+endef
+
 typical: rtl layout
-	signoff sim $(CONFIG) ramp --corner typ --samples 0
+	@$(call ramp_at,typ)
 
 corners: rtl layout
-	signoff sim $(CONFIG) ramp --corner slow --samples 0
-	signoff sim $(CONFIG) ramp --corner fast --samples 0
+	@$(call ramp_at,slow)
+	@$(call ramp_at,fast)
 
 residue: rtl layout
 	signoff sim $(CONFIG) residue --corner $(CORNER) --samples 0
@@ -69,7 +84,13 @@ extract: layout
 # the model's 4096-point FFT at one corner, with its parameter runs
 SAMPLES ?= 0
 sndr: rtl layout
-	signoff sim $(CONFIG) model_fft --corner $(CORNER) --samples $(SAMPLES)
+	@status=0; signoff sim $(CONFIG) model_fft --corner $(CORNER) --samples $(SAMPLES) \
+	  --out $(SIM_OUT)/sndr_$(CORNER) || status=$$?; \
+	for log in $(SIM_OUT)/sndr_$(CORNER)/spec/model_fft/*/command.log; do \
+	  echo "model FFT, $$(basename $$(dirname $$log)):"; \
+	  grep -h -E "$(FFT_LINES)" $$log || status=1; \
+	done; \
+	exit $$status
 
 # from the last `signoff run` of $(CONFIG)
 datasheet:

@@ -24,7 +24,8 @@ from measure import fft  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("typ", "slow", "fast")
-MODEL_ROWS = {"model_agreement", "sndr", "sndr_stretch", "sfdr_stretch"}
+MODEL_ROWS = {"model_agreement", "model_agreement_mismatch", "model_agreement_off_centre", "sndr",
+              "sndr_stretch", "sfdr_stretch"}
 LOGIC_ROWS = {"logic_bench", "logic_reset", "logic_setup_slack", "logic_hold_slack",
               "logic_route_violations"}
 
@@ -158,10 +159,10 @@ def plot_ramp(run, out):
     fig, axis = plt.subplots(figsize=(6, 3.2), dpi=80)
     pattern = re.compile(r"ramp level\s+([-0-9.]+) LSB\s+code\s+(\d+)\s+error\s+([-+0-9.]+) LSB")
     for corner in CORNERS:
-        text = need(run / "spec" / "ramp" / corner / "post.log").read_text()
+        text = need(run / "spec" / "ramp" / corner / "command.log").read_text()
         points = sorted((float(m[1]), float(m[3])) for m in pattern.finditer(text))
         if not points:
-            raise DatasheetError("no ramp levels in the %s ramp's post.log" % corner)
+            raise DatasheetError("no ramp levels in the %s ramp's command.log" % corner)
         axis.plot(*zip(*points), "o", label=corner, markersize=4)
     axis.axhline(1.0, color="grey", linewidth=0.8)
     axis.axhline(-1.0, color="grey", linewidth=0.8)
@@ -197,7 +198,7 @@ def plot_spectrum(run, out):
 def plot_residue(run, out):
     fig, axis = plt.subplots(figsize=(6, 3.2), dpi=80)
     for corner in CORNERS:
-        data = np.loadtxt(need(run / "spec" / "model_ramp" / corner / "amp_settling.txt"), ndmin=2)
+        data = np.loadtxt(need(run / "spec" / "ramp" / corner / "amp_settling.txt"), ndmin=2)
         if data.shape[1] != 2 or len(data) < 10:
             raise DatasheetError("the %s amplifier waveform is garbled" % corner)
         time_ns = 1e9 * (data[:, 0] - data[0, 0])
