@@ -22,7 +22,7 @@ $(VVP): $(RTL)
 # prints the ramp's per-level lines and the model's figures from the run folder afterwards.
 SIM_OUT ?= build/sim
 RAMP_LINES := ^ramp (level|conversion)|^(code_error_lsb|power_mw|code_diff|top_diff|memory_pct)
-FFT_LINES := ^(memory_pct|noise_total_uv|full_scale_v|sndr_db|sfdr_db|enob) =
+FFT_LINES := ^(memory_pct|noise_total_uv|full_scale_v|sndr_db|sfdr_db|enob|dnl_min_lsb|dnl_max_lsb|inl_max_lsb|missing_codes) =
 
 # ramp at one corner: signoff sim, then its lines, keeping the simulation's exit status
 define ramp_at

@@ -1,4 +1,4 @@
-"""Command bench of the real-number model's FFT at one corner and sample."""
+"""Command bench of the real-number model's FFT and code density at one corner and sample."""
 
 import argparse
 import os
@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import model_params, model_run
+from measure import linearity, model_params, model_run
 
 
 class ModelError(Exception):
@@ -37,6 +37,16 @@ def run_fft(workdir, seed):
             raise ModelError("the model's FFT gave no %s" % name)
         print("%s = %.3f" % (name, result[name]))
 
+    # code density on the same parameters, noise on
+    density = linearity.code_density(params, workdir, seed=seed)
+    linearity.write_table(workdir / linearity.TABLE, density)
+    print("linearity_conversions = %d" % density["conversions"])
+    print("hits_per_code = %.2f" % density["hits_per_code"])
+    print("dnl_min_lsb = %.3f" % density["dnl_min_lsb"])
+    print("dnl_max_lsb = %.3f" % density["dnl_max_lsb"])
+    print("inl_max_lsb = %.3f" % density["inl_max_lsb"])
+    print("missing_codes = %d" % density["missing_codes"])
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
@@ -45,7 +55,8 @@ def main(argv=None):
     try:
         workdir = Path(environment("SIGNOFF_DIR")).resolve()
         run_fft(workdir, seed=int(os.environ.get("SIGNOFF_SEED") or 1))
-    except (OSError, ValueError, ModelError, model_params.ParameterError, model_run.ModelRunError) as error:
+    except (OSError, ValueError, ModelError, model_params.ParameterError, model_run.ModelRunError,
+            linearity.LinearityError) as error:
         print("model_%s: %s" % (args.bench, error), file=sys.stderr)
         return 1
     return 0

@@ -875,7 +875,7 @@ def budget_lines(figures, lsb):
     for part in ("sample", "split", "amp", "reset", "comparator"):
         value = figures["noise_%s_uv" % part]
         lines.append("  %-10s %7.1f uV  %6.3f LSB" % (part, value, value * 1e-6 / lsb))
-    lines.append("  %-10s %7.1f uV  %6.3f LSB  (plan %.0f uV)" % (
+    lines.append("  %-10s %7.1f uV  %6.3f LSB  (budget %.0f uV)" % (
         "total", figures["noise_total_uv"], figures["noise_total_lsb"], NOISE_PLAN_V * 1e6))
     return lines
 

@@ -54,6 +54,7 @@ module adc_model (
   real v_bottom [0:1][0:9];
   real residue, amp_noise;
   logic samp_was = 1'b0, split_was = 1'b0, amp_was = 1'b0;
+  logic [9:0] up_was = '0, dn_was = '0;
 
   function automatic string side_name(int side);
     return side == 0 ? "p" : "n";
@@ -274,13 +275,23 @@ module adc_model (
 
   task automatic move_plates;
     real target, step, left_charge, fine_charge;
+    logic [9:0] moved;
+
+    // only the bits whose controls changed move, and most calls move one or none
+    moved = (up ^ up_was) | (dn ^ dn_was);
+    up_was = up;
+    dn_was = dn;
+    if (|(up & dn))
+      $fatal(1, "adc_model: up and dn both asserted (%b, %b) at %t", up, dn, $time);
+    if (moved == '0)
+      return;
 
     for (int side = 0; side < 2; side++) begin
       left_charge = 0.0;
       fine_charge = 0.0;
       for (int i = 0; i < 10; i++) begin
-        if (up[i] && dn[i])
-          $fatal(1, "adc_model: up and dn both asserted on bit %0d at %t", i, $time);
+        if (!moved[i])
+          continue;
         if (up[i])
           target = side == 0 ? vref : 0.0;
         else if (dn[i])
