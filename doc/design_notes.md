@@ -356,6 +356,39 @@ estimate is 182 uV (0.136 LSB) against 150 uV. It is the fine node's `.noise` fr
 reads high.
 
 
+**The model's memory is not a fraction of the step.** The memory run converts a level after
+a far level and after itself, and reads the held top plate before CC5 moves. Before the
+bottom-plate mend it gave 0.0005 % of the step at typical and -0.0013 % at slow, against the
+0.1 % that the held-level pairs showed on the transistors. The ramp at slow showed why: the
+transistors' held plate differed from the model's by -0.57 to +0.88 LSB from conversion to
+conversion, following the previous code rather than the step (it read -0.17 LSB after each
+of three predecessors at code 55). A linear memory leaves a near-Nyquist sine's SNDR as it is
+(59.21 dB without it, 59.23 dB at 0.1 %, model at slow), so the model could not show the
+loss this way. The cause was the bottom plates of the small bits, mended in the drivers
+(see Bottom-plate drivers), and the memory parameter stays to carry what remains.
+
+**The held plate and the equivalent sample.** The first top-plate comparison printed the
+model's equivalent sampled voltage and read 4.06 LSB at typical (0.981 against 0.990 of the
+input), because junction charge is still on the plate before the coarse plates move. The
+model now prints a separate cubic fit of the raw plate for this comparison, and the figure
+reads 0.635 LSB at typical.
+
+**The held plate moves while the preamplifier is on.** With the coarse plates moved 2 ns
+after sampling, the sampled-charge fit left 0.055 mV of residual. Moved as in the converter
+(13 ns after sampling, with the preamplifier on), it leaves 0.64 to 1.08 mV a side, and the
+remaining top-plate difference in the ramp (up to 0.64 LSB at typical) is a smooth odd
+function of the input that a cubic cannot follow. It looks like an input-dependent charge
+from the preamplifier turning on against the held plate. A tabulated fit, or a mend in the
+preamplifier, is still to come. The charge run now moves the coarse plates as on rising
+edge 3.
+
+**Parameter runs over their minute.** Six runs took 47 s at typical. With the memory run
+(about 20 s), six amplifier residues instead of four and the retimed charge run they take
+61 to 75 s of CPU a corner and sample on a loaded machine. The amplifier's gain is read
+after 31.25 ns (falling edge 8 to rising edge 11), inside the 37.5 ns phase at whose end
+the residue gain row reads it. Its noise, integrated from one FFT bin (1.2 kHz) instead of
+1 MHz, read 159.55 uV at typical, no more than before.
+
 **A ringing amplifier stopped the run.** With the planted Miller fault, one mismatch
 sample's amplifier run stopped on a too-small time step at the comparator's bias node, so
 the model's bench crashed instead of reporting the fault. The nominal design stops there
