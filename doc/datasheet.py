@@ -229,7 +229,7 @@ def plot_linearity(tables, out):
 
 
 def linearity_figures(tables):
-    lines = ["| Where | DNL min (LSB) | DNL max (LSB) | INL max (LSB) | Missing codes |",
+    lines = ["| Where | DNL min (LSB) | DNL max (LSB) | INL max (LSB) | Missing inner codes |",
              "|---|---|---|---|---|"]
     for name, (codes, dnl, inl) in sorted(tables.items()):
         lines.append("| %s | %.2f | %.2f | %.2f | %d |" % (

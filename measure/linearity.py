@@ -49,14 +49,13 @@ def dnl_inl(counts):
     """DNL of each inner code and INL at each inner transition, in LSB, endpoint-fitted.
 
     The two end codes take the over-range and are left out, so the average width is that of
-    codes 1 to N-2. dnl[k] is for code k (NaN at both ends); inl[k] is the transition into
+    codes 1 to N-2. An end code that the ramp never reaches is no error here, because the
+    figures count it as missing. dnl[k] is for code k (NaN at both ends); inl[k] is the transition into
     code k against the line through the transitions into codes 1 and N-1 (NaN at code 0).
     """
     counts = np.asarray(counts, dtype=float)
     if counts.ndim != 1 or counts.size < 4:
         raise LinearityError("too few codes for a code-density test")
-    if counts[0] == 0 or counts[-1] == 0:
-        raise LinearityError("the ramp does not reach both end codes")
     inner = counts[1:-1]
     width = inner.mean()
     if width < LEAST_HITS:
@@ -81,7 +80,7 @@ def figures(counts):
         "dnl_max_lsb": float(np.nanmax(dnl)),
         "inl_max_lsb": float(abs(inl[worst_inl])),
         "inl_worst_code": worst_inl,
-        "missing_codes": int(np.count_nonzero(inner == 0)),
+        "missing_codes": int(np.count_nonzero(np.asarray(counts) == 0)),
         "hits_per_code": float(inner.mean()),
         "dnl": dnl,
         "inl": inl,

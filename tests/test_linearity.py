@@ -124,11 +124,14 @@ def test_too_few_hits_fail():
         linearity.figures(linearity.histogram(quantise(levels)))
 
 
-def test_ramp_that_misses_an_end_fails():
+@pytest.mark.parametrize("end", [0, 1023])
+def test_end_code_never_reached_is_missing(end):
+    # a transfer that never reaches an end code, as with a large gain error, is a result
     levels = linearity.ramp_levels(FULL_SCALE, hits=64)
     codes = quantise(levels)
-    with pytest.raises(linearity.LinearityError):
-        linearity.figures(linearity.histogram(codes[codes < 1023]))
+    result = linearity.figures(linearity.histogram(codes[codes != end]))
+    assert result["missing_codes"] == 1
+    assert result["dnl_min_lsb"] > -0.05
 
 
 def test_table_round_trip_and_garbled_table(tmp_path):
