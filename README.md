@@ -80,15 +80,24 @@ What is not met or not built yet is listed, with its reason, in `signoff/pending
 ## Model and controller
 
 The real-number model (`model/adc_model.sv`) runs the analog part around the controller's
-own RTL in Icarus. Its parameters come from six short block runs that the model's command
+own RTL in Icarus. Its parameters come from seven short block runs that the model's command
 benches make at the bench's own corner and mismatch sample (`measure/model_params.py`,
 decks in `tb/model/`): each capacitor group on the extracted array, the top-plate totals
 and the sampled charge from plate steps, the residue amplifier's gain, settling and
-offset, and the comparator's offset and noise. The noise terms are estimates from kT/C
-and `.noise`, because ngspice's transient is noiseless, and the characterisation prints
-them with their total (182 uV, 0.136 LSB, at typical). `model_ramp` converts the
-eight-level ramp on the model with its noise off and on the transistors again, and
-`model_fft` converts a coherent 4096-point sine at -1 dBFS and 2.4988 MHz at 5 MS/s.
+offset, the comparator's offset and noise, and the memory of the held top plate from one
+level converted after a far level and after itself. The front-end decks include the same
+`netlist/front_end.spice` as the converter, so the model sees the converter's own wiring.
+The noise terms are estimates from kT/C and `.noise`, because ngspice's transient is
+noiseless, and the characterisation prints them with their total.
+
+The `ramp` bench simulates the transistor ramp once and converts the same levels on the
+model, with the model's noise off. Besides the eight levels it converts four held levels
+placed 0.1 to 0.45 LSB off their bin centres, which stay out of the endpoint fit, so a model
+error under half an LSB shows. It prints both codes of every conversion, the largest code
+difference on the eight levels and on the four, and the largest difference of the held top
+plate before CC5 moves. `model_fft` converts a coherent 4096-point sine at -1 dBFS and
+2.4988 MHz at 5 MS/s, and then a slow ramp 8 LSB past each end of the range with about 63
+conversions a code, from which it prints DNL, INL and the missing codes.
 `make sndr CORNER=slow` runs it at one corner.
 
 The controller has a self-checking testbench around the model (`tb/logic/`), an Icarus
@@ -118,8 +127,10 @@ make test       # the tests of the measurement code
 `make typical` also draws the array, because every bench simulates its extracted netlist.
 `make sndr CORNER=slow` runs the model's FFT with its parameter runs at one corner, and
 `make datasheet` writes `doc/datasheet.md` and its plots from the last `signoff run`.
-`make corners` repeats the ramp at the slow and fast corners, and `make residue CORNER=slow`
-runs the residue and loop benches. `make layout` draws the array into `build/layout/` with
+`make typical` and `make corners` print each level's codes and code error, and
+`make sndr` the model's SNDR, SFDR, ENOB, DNL and INL, from their run folders under
+`build/sim/`. `make corners` repeats the ramp at the slow and fast corners, and
+`make residue CORNER=slow` runs the gain, start-up and loop benches. `make layout` draws the array into `build/layout/` with
 Magic, and `make extract` extracts it (capacitance only). `make crossings` runs each block's
 shortest bench at the crossings of the specification's ranges, outside CI, and
 `doc/crossings.md` keeps the results. `.ci/run` installs what it uses, draws the array, runs
@@ -143,14 +154,15 @@ OpenROAD flow scripts under `FLOW_HOME`. The datasheet's plots need matplotlib, 
 | ibias | in | 10 uA sunk by the converter |
 | vdd, vss | supply | 1.14 to 1.26 V |
 
-## Changes from the plan
+## Changes from the architecture
 
 The array was changed before it was simulated. Same-side coupling from the left node to the
 fine node raises the residue gain, so it is taken from CDum. CDum, CFD and Cfb start from
 16, 20 and 20 units. The dummies then lose the units that parasitics already provide, and
 Cfb gained one unit to centre the residue gain. The trim was set again on the extracted
-array in the whole converter, where the wiring is larger than the schematic's estimate:
-CDum has 7 units, CFD 16 and Cfb 21.
+array in the whole converter, with the estimated wires between the array's ports and the
+switches, the amplifier and the comparator (`netlist/front_end.spice`, each fine node about
+26 fF on a 302 um run around the array): CDum has 6 units, CFD 12 and Cfb 21.
 
 The array is drawn as 16 rows of 50 units (42,650 um2). Each row carries one top-plate net
 on a TopMetal1 strap, the left and fine rows and the feedback rows are parted by VCM
@@ -162,13 +174,17 @@ dummy units surrounds the array. Trim, spare and ring units have both plates on 
 The amplifier takes the 10 uA bias pin and sources exactly 10 uA into the comparator's
 ibias port. Each bootstrapped switch senses its own gate, so SW1 and SW2 close only after the
 split switch is off, and the preamplifier turns on only after the sampling switch is off,
-whatever skew the control wires have.
+whatever skew the control wires have. Every bottom-plate driver's VCM switch is at least
+as wide as a 24-unit bit's. The drawn array puts up to ten times a small bit's own
+capacitance of wiring on its bottom plate, and with per-unit switches CC0 was still settling
+when the next conversion's preamplifier turned on, so at slow each conversion remembered the
+previous code (`memory` bench, `doc/design_notes.md`).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| netlist/ | one hand-written SPICE subcircuit per block, and `sar_adc.spice` above them |
+| netlist/ | one hand-written SPICE subcircuit per block, `front_end.spice` (the blocks on the top plate and the wires between them) and `sar_adc.spice` above them |
 | rtl/ | the controller and its d_cosim wrapper |
 | model/ | the real-number model of the analog part and its Icarus testbench |
 | flow/ | the controller's OpenROAD flow script, configuration and constraints |
