@@ -672,6 +672,9 @@ def charge_results(text, caps, plan, vref, vcm):
     return result
 
 
+MEMORY_LEVEL_TOLERANCE = 20e-6
+
+
 def memory_results(text):
     """Fraction of the previous step that stays on the held top plate, from the level held
     after the far level and after itself; the same fraction already before the sampling edge."""
@@ -683,7 +686,9 @@ def memory_results(text):
     step = tracked[MEMORY_FAR] - tracked[MEMORY_AFTER_SELF]
     if abs(step) < MEMORY_LEAST_STEP:
         raise ParameterError("the far level moved the held top plate by only %.4g V" % step)
-    if level[MEMORY_AFTER_FAR] != level[MEMORY_AFTER_SELF]:
+    # the pins sit behind the 50 ohm source, so the two reads of one level differ by the
+    # source's drop, a few microvolts
+    if abs(level[MEMORY_AFTER_FAR] - level[MEMORY_AFTER_SELF]) > MEMORY_LEVEL_TOLERANCE:
         raise ParameterError("the repeated level differs: %.9g V and %.9g V"
                              % (level[MEMORY_AFTER_FAR], level[MEMORY_AFTER_SELF]))
     return {"memory": (held_error[MEMORY_AFTER_FAR] - held_error[MEMORY_AFTER_SELF]) / step,

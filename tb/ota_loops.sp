@@ -61,6 +61,11 @@ rdcn fbin_an fbout_n 10meg
 rdcsp xota.ctrl fbout_p 20meg
 rdcsn xota.ctrl fbout_n 20meg
 
+* 1 TOhm from every node to ground, so the operating point converges by gmin stepping. At
+* slow one mismatch sample found none, not even by the transient fallback, once the wire
+* loads were added. Against the 10 MOhm paths above it moves the summing node by 1e-5.
+.option rshunt=1e12
+
 .control
 set num_threads=1
 op

@@ -471,6 +471,12 @@ def test_memory_needs_the_same_level_twice():
         model_params.memory_results(memory_log(1e-3, level_shift=1e-3))
 
 
+def test_memory_takes_the_source_drop_between_reads():
+    # 1 uV between the two reads of one level at the pins, as seen behind the 50 ohm source
+    result = model_params.memory_results(memory_log(1e-3, level_shift=1e-6))
+    assert result["memory"] == pytest.approx(1e-3, rel=0.05)
+
+
 def test_memory_needs_a_far_level(monkeypatch):
     monkeypatch.setattr(model_params, "MEMORY_LEVELS", [0.0, 0.25, 0.3, 0.3])
     with pytest.raises(model_params.ParameterError, match="far level"):
