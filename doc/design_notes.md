@@ -84,6 +84,17 @@ tail, which takes up to 19 mV of the tail's 52 mV of margin at slow (32.8 mV lef
 worst of ten samples, `ota_tail_margin_mismatch`). The mend is larger loads with their replica scaled with them, not built
 yet, so `ota_offset` stands open.
 
+**No operating point at one slow sample.** With the front end's wire loads added to the
+loop bench, mismatch sample 7 at slow found no operating point at all: gmin stepping, source
+stepping and ngspice's transient fallback each failed, so ota_offset and
+ota_tail_margin_mismatch had no value in the first CI run after the change. The loads are
+capacitors and cannot move a DC solution, but they change the transient fallback that the
+bench had always relied on. A 1 TOhm shunt from every node to ground (`.option rshunt`)
+gives the floating nodes a path, and every operating point now converges by dynamic gmin
+stepping, without the fallback. Against the bench's 10 MOhm paths it moves the summing node
+by about 1e-5 of its offset: the offset sigma at typical reads 1.0741 mV before and after,
+the slow phase margin 81.61 and 81.42 deg.
+
 ## Bootstrapped switch
 
 **Slow transient runs.** The first switch protected every internal node with a latch and
@@ -388,6 +399,15 @@ edge 3.
 after 31.25 ns (falling edge 8 to rising edge 11), inside the 37.5 ns phase at whose end
 the residue gain row reads it. Its noise, integrated from one FFT bin (1.2 kHz) instead of
 1 MHz, read 159.55 uV at typical, no more than before.
+
+**Two crashes under the Miller fault.** The first CI run with the code density and the
+memory run missed the planted Miller fault, because model_fft stopped instead of reporting
+it. The memory run compared the two reads of its repeated level exactly, and behind the
+50 ohm source they differed by 1 uV (0.299999 against 0.3 V at fast, sample 1). It now
+allows 20 uV. In an earlier trial the code-density ramp of the faulty model never reached
+code 0, and the bench stopped there. A code that the ramp never reaches is now counted as
+missing, which is what it is, and the fault reads 401 to 440 missing codes beside an SNDR
+of 43 dB (typ, samples 1 and 2).
 
 **A ringing amplifier stopped the run.** With the planted Miller fault, one mismatch
 sample's amplifier run stopped on a too-small time step at the comparator's bias node, so
