@@ -20,59 +20,68 @@ three to amplify and five fine decisions. The code is clip(16 C + F - 8, 0, 1023
 ## Results
 
 Every figure below except the comparator's noise comes from one CI run (`.ci/run` on a
-clean clone of this commit's netlists), that is `signoff run signoff/sar_adc.toml`. The split array is drawn and
-extracted (its `layout` key in `signoff/sar_adc.toml`), so every bench simulates the
-extracted array, and the other blocks are schematics with junction areas and estimated wire
-loads. The comparator's noise is an estimate from `.noise` at the preamplifier's operating
-point, because ngspice's transient is noiseless. Mismatch figures are fixed-seed samples at
-typical, or at slow where the row says so.
+clean clone of commit b33400f), that is `signoff run signoff/sar_adc.toml`. The split
+array is drawn and extracted (its `layout` key in `signoff/sar_adc.toml`), so every bench
+simulates the extracted array, and the other blocks are schematics with junction areas and
+estimated wire loads, among them the wires between the array's ports and the other blocks
+in `netlist/front_end.spice`. signoff labels these figures "on the schematic" because the
+blocks other than the array are not drawn. Model figures come from the real-number model
+with parameters from block runs at the same corner and sample. The comparator's noise is an
+estimate from `.noise` at the preamplifier's operating point, because ngspice's transient
+is noiseless. Mismatch figures are fixed-seed samples at typical, or at slow where the row
+says so.
 
 | Figure | Limit | typ | slow | fast | mismatch | Bench |
 |---|---|---|---|---|---|---|
-| Ramp code error after endpoint fit | 1 LSB at typ, 1.5 LSB | 0.375 LSB | 0.378 LSB | 0.625 LSB | 0.501 LSB worst of 3 | ramp |
-| Power from VDD, VREF and VCM | 3 mW | 0.527 mW | 0.503 mW | 0.567 mW | | ramp |
-| Residue gain when SW2 opens | 7.84 to 8.16 | 8.029 | 7.912 | 8.102 | | residue |
-| Amplifier DC gain | 60 dB | 79.5 dB | 81.6 dB | 72.7 dB | | ota_loops |
-| Phase margin, differential loop | 55 deg | 65.7 deg | 81.8 deg | 59.0 deg | | ota_loops |
-| Phase margin, CMFB loop | 55 deg | 62.8 deg | 61.9 deg | 57.9 deg | | ota_loops |
-| Amplifier offset, sigma | 1.0 mV | | | | 1.07 mV of 10 (unmet) | ota_loops |
-| Amplifier tail margin | 0 mV | 141 mV | 29.5 mV | 271 mV | 32.8 mV worst of 10 at slow | residue, ota_loops |
-| Comparator offset, sigma | 2.5 mV | | | | 1.48 mV of 10, all within 2.67 mV | comparator_offset |
-| Comparator noise, input-referred (estimate) | 0.5 mV | 251 uV | 210 uV | 311 uV | | comparator_noise |
-| Output common mode at the end of amplification | 5 mV | 1.38 mV | 2.36 mV | 2.92 mV | | cmfb_phases |
-| Conversions until the output common mode stays within 5 mV | 2 | 1 | 2 | 3 (unmet) | | residue |
-| CC5 settled 5 ns after it moves | 0.25 LSB | | 0.103 LSB | | | bit_settling |
-| Split gate off to SW1 closing, split 500 ps late | 300 ps | 975 ps | 1498 ps | 723 ps | | residue |
-| Sampling switch on-resistance, largest | 300 ohm | 206 ohm | 237 ohm | 199 ohm | | switch_ron |
-| Sampling switch on-resistance spread | 10 % | 13 % (unmet) | 17 % (unmet) | 19 % (unmet) | | switch_ron |
-| Switch abs(Vgs), abs(Vgd), gate to bulk | 1.32 V | | | 1.39, 1.41, 1.39 V (unmet) | | switch_stress |
-| Switch abs(Vds) | 1.6 V | | 1.68 V (unmet) | 1.60 V | | switch_stress |
-| Model against transistors, largest code difference on the ramp | 1 LSB | 0 LSB | 1 LSB | 1 LSB | | model_ramp |
-| SNDR, model, -1 dBFS near Nyquist | 57 dB | | | | 58.47 dB worst of 9 (3 a corner) | model_fft |
-| SFDR, model (stretch 70 dB) | | | | | 68.57 dB worst of 9 | model_fft |
-| Controller bench failures, unknown outputs after reset | 0 | 0, 0 | | | | logic |
-| Routed controller at 80 MHz: setup and hold slack, route violations | 0 ns, 0 ns, 0 | 0.245 ns, 0.176 ns, 0 | | | | flow |
+| Ramp code error after endpoint fit | 1 LSB at typ, 1.5 LSB | 0.607 LSB | 0.664 LSB | 0.378 LSB | 0.650 LSB worst of 3 | ramp |
+| Power from VDD, VREF and VCM | 3 mW | 0.528 mW |  |  |  | ramp |
+| Residue gain when SW2 opens | 7.84 to 8.16 | 8.009 | 7.888 | 8.077 |  | residue |
+| Amplifier DC gain | 60 dB | 79.5 dB | 81.6 dB | 72.7 dB |  | ota_loops |
+| Phase margin, differential loop | 55 deg | 65.6 deg | 81.4 deg | 59.1 deg |  | ota_loops |
+| Phase margin, CMFB loop | 55 deg | 62.7 deg | 61.9 deg | 57.9 deg |  | ota_loops |
+| Amplifier offset, sigma | 1.0 mV |  |  |  | 1.07 mV of 10 (unmet) | ota_loops |
+| Amplifier tail margin | 0 mV | 141.7 mV | 30.1 mV | 271.3 mV | 33.9 mV worst of 10 at slow | residue, ota_loops |
+| Comparator offset, sigma | 2.5 mV |  |  |  | 1.48 mV of 10, all within 2.67 mV | comparator_offset |
+| Comparator noise, input-referred (estimate) | 0.5 mV | 251 uV | 210 uV | 311 uV |  | comparator_noise |
+| Top plate 5 ns after sampling, one level after different predecessors | 0.25 LSB | 0.0029 LSB | 0.0026 LSB | 0.0041 LSB |  | memory |
+| Output common mode at the end of amplification | 5 mV | 1.37 mV | 2.35 mV | 2.91 mV |  | cmfb_phases |
+| Conversions until the output common mode stays within 5 mV | 2 | 1 | 2 | 3 (unmet) |  | residue_startup |
+| Conversions lost after power-up, after a reset | 3, 2 | 1, 0 | 2, 0 | 3, 0 |  | residue_startup |
+| CC5 and CC4 settled 5 ns after they move | 0.25 LSB |  | 0.093, 0.078 LSB |  |  | bit_settling |
+| Split gate off to SW1 closing, split 500 ps late | 300 ps | 975 ps | 1501 ps | 724 ps |  | residue |
+| Sampling gate off to preamplifier enable | 0 ps | 375 ps | 632 ps | 269 ps |  | residue |
+| Sampling switch on-resistance, largest | 300 ohm | 206 ohm | 237 ohm | 199 ohm |  | switch_ron |
+| Sampling switch on-resistance spread | 10 % | 13 % (unmet) | 17 % (unmet) | 19 % (unmet) |  | switch_ron |
+| Switch abs(Vgs), abs(Vgd), gate to bulk | 1.32 V |  |  | 1.39, 1.41, 1.39 V (unmet) |  | switch_stress |
+| Switch abs(Vds) | 1.6 V |  | 1.68 V (unmet) | 1.599 V |  | switch_stress |
+| Model against transistors, largest code difference on the ramp | 1 LSB | 1 LSB | 1 LSB | 1 LSB | 1 LSB worst of 3 | ramp |
+| The same on four off-centre levels | 1 LSB | 0 LSB | 1 LSB | 1 LSB |  | ramp |
+| SNDR, model, -1 dBFS near Nyquist | 57 dB |  |  |  | 58.63 dB worst of 9 (3 a corner) | model_fft |
+| SFDR, model (stretch 70 dB) |  |  |  |  | 67.84 dB worst of 9 | model_fft |
+| Missing codes, model code density (DNL -1 LSB) | 0 |  |  |  | 0 in every one of 9; DNL -0.71 to 0.43 LSB, INL within 0.60 LSB | model_fft |
+| Controller bench failures, unknown outputs after reset | 0 | 0, 0 |  |  |  | logic |
+| Routed controller at 80 MHz: setup and hold slack, route violations | 0 ns, 0 ns, 0 | 0.245 ns, 0.176 ns, 0 |  |  |  | flow |
 
 The noise row comes from `signoff sim signoff/sar_adc.toml comparator_noise --corner
 CORNER`, which no row judges. The array's own row, from `signoff run signoff/cdac.toml`,
 holds the ratio of CC5 and CC4 to Cfb with the extracted coupling within 0.6 % of 144/21:
-it reads 0.17 to 0.32 % over the three corners with five samples each. The extracted
-left-to-fine coupling is below 0.001 fF on each side, and each top-plate node's capacitance
-by block is in `doc/design_notes.md` (`topplate_account`).
+it reads 0.16 to 0.31 % over the three corners with five samples each. Each top-plate node's
+capacitance by block is in `doc/design_notes.md` (`topplate_account`).
 
-The differential full scale is 1.370 V (LSB 1.338 mV). The top plate carries about 30
-units of extracted wiring and 15 units of switch, amplifier and comparator load a side,
-which scale the coarse steps to 0.86 of the 1.6 VREF that the capacitor ratios alone would
-give. One ramp run of seventeen conversions takes about 8.5 minutes on one thread when
-the machine is otherwise idle. The whole CI run took 170 minutes of CPU and 50 minutes of
-wall time with four of the eight cores busy, which is over the plan's 150 minutes; the
-residue and ramp benches take two thirds of it.
+The differential full scale is 1.370 V (LSB 1.338 mV). The top plate carries extracted
+wiring and switch, amplifier and comparator load, which scale the coarse steps to about
+0.86 of the 1.6 VREF that the capacitor ratios alone would give. The whole CI run took
+220 minutes of CPU and 34 minutes 54 seconds of wall time with nine jobs on eight cores,
+which misses the specification's 30 minutes by five. The converter's configuration ran its
+benches for 27.5 minutes and its planted faults for 7 minutes. Of the benches' run time the
+six ramps (transistors and model) take 40 %, the memory bench 14 %, the residue gain and
+start-up benches 10 and 9 %, the model's FFT and code density 8 % and the Miller fault's
+nine model runs 8 %.
 
 After power-up the first conversion at typical, two at slow and three at fast are lost, so
-the ramp discards three. A reset in mid-conversion loses the conversion that it interrupts,
-which gives no code, and at slow one more, whose residue places the input 0.4 LSB away
-from the settled conversions. At ss with bcs passives a reset costs three conversions (see
-`doc/crossings.md`).
+the ramp discards three. A reset in mid-conversion loses only the conversion that it
+interrupts, which gives no code. At ss with bcs passives a reset cost three conversions in
+the last crossing run (see `doc/crossings.md`).
 
 What is not met or not built yet is listed, with its reason, in `signoff/pending`.
 `doc/datasheet.md` is generated from the same run by `make datasheet`.

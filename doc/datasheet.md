@@ -7,7 +7,7 @@ bootstrapped switch then splits the top plate, the residue amplifier drives the 
 eight times the residue, and a 5-bit fine search with one bit of overlap finishes the code on
 the same comparator. The code is clip(16 C + F - 8, 0, 1023).
 
-Every figure below comes from the `signoff run signoff/sar_adc.toml` of 2026-12-23 19:36 UTC, which ended SIGNOFF OPEN. Transistor figures are simulated with the array
+Every figure below comes from the `signoff run signoff/sar_adc.toml` of 2026-12-24 05:04 UTC, which ended SIGNOFF OPEN. Transistor figures are simulated with the array
 drawn and extracted and the other blocks as schematics with junction areas and estimated
 wire loads. Model figures come from the real-number SystemVerilog model, whose parameters
 are taken from short block runs at the same corner and mismatch sample.
@@ -39,47 +39,51 @@ Monte Carlo sections with fixed seeds.
 
 | Parameter | Limit | Unit | typ | slow | fast | Samples | From | Status |
 |---|---|---|---|---|---|---|---|---|
-| Ramp code error after endpoint fit, transistors, typical | at most 1 | LSB | 0.375 |  |  |  | transistors (extracted array, schematic blocks) | met |
-| Ramp code error after endpoint fit, transistors, every corner | at most 1.5 | LSB | 0.375 | 0.378 | 0.625 |  | transistors (extracted array, schematic blocks) | met |
-| Ramp code error after endpoint fit, transistors, mismatch samples at typical; the overlap bit must absorb untrimmed offsets | at most 1.5 | LSB |  |  |  | 0.501 worst of 3 | transistors (extracted array, schematic blocks) | met |
-| Residue gain at the end of the 37.5 ns amplification phase, schematic amplifier with the array as load | at least 7.84, at most 8.16 |  | 8.029 | 7.913 | 8.102 |  | transistors (extracted array, schematic blocks) | met |
-| Residue amplifier DC gain | at least 60 | dB | 79.52 | 81.61 | 72.71 |  | transistors (extracted array, schematic blocks) | met |
-| Residue amplifier phase margin, differential loop | at least 55 | deg | 65.68 | 81.76 | 59.04 |  | transistors (extracted array, schematic blocks) | met |
-| Residue amplifier phase margin, common-mode feedback loop | at least 55 | deg | 62.78 | 61.94 | 57.93 |  | transistors (extracted array, schematic blocks) | met |
-| Power from VDD, VREF and VCM while converting, transistors, typical | at most 3 | mW | 0.5269 |  |  |  | transistors (extracted array, schematic blocks) | met |
-| Largest difference between model and transistor codes on the eight-level ramp | at most 1 | LSB | 0 | 1 | 1 |  | model | met |
-| SNDR, 4096-point FFT, -1 dBFS input near Nyquist, 5 MS/s, model, every corner with mismatch samples | at least 57 | dB |  |  |  | 58.47 worst of 9 | model | met |
-| SNDR stretch goal, model | at least 59 | dB |  |  |  | 58.47 worst of 9 | model | unmet (stretch) |
-| SFDR stretch goal, model | at least 70 | dB |  |  |  | 68.57 worst of 9 | model | unmet (stretch) |
+| Ramp code error after endpoint fit, transistors, typical | at most 1 | LSB | 0.607 |  |  |  | transistors (extracted array, schematic blocks) | met |
+| Ramp code error after endpoint fit, transistors, every corner | at most 1.5 | LSB | 0.607 | 0.664 | 0.378 |  | transistors (extracted array, schematic blocks) | met |
+| Ramp code error after endpoint fit, transistors, mismatch samples at typical; the overlap bit must absorb untrimmed offsets | at most 1.5 | LSB |  |  |  | 0.65 worst of 3 | transistors (extracted array, schematic blocks) | met |
+| Residue gain at the end of the 37.5 ns amplification phase, schematic amplifier with the array as load | at least 7.84, at most 8.16 |  | 8.009 | 7.888 | 8.077 |  | transistors (extracted array, schematic blocks) | met |
+| Residue amplifier DC gain | at least 60 | dB | 79.51 | 81.6 | 72.7 |  | transistors (extracted array, schematic blocks) | met |
+| Residue amplifier phase margin, differential loop | at least 55 | deg | 65.57 | 81.42 | 59.05 |  | transistors (extracted array, schematic blocks) | met |
+| Residue amplifier phase margin, common-mode feedback loop | at least 55 | deg | 62.75 | 61.93 | 57.92 |  | transistors (extracted array, schematic blocks) | met |
+| Power from VDD, VREF and VCM while converting, transistors, typical | at most 3 | mW | 0.5283 |  |  |  | transistors (extracted array, schematic blocks) | met |
+| Largest difference between model and transistor codes on the eight-level ramp | at most 1 | LSB | 1 | 1 | 1 |  | model | met |
+| SNDR, 4096-point FFT, -1 dBFS input near Nyquist, 5 MS/s, model, every corner with mismatch samples | at least 57 | dB |  |  |  | 58.63 worst of 9 | model | met |
+| SNDR stretch goal, model | at least 59 | dB |  |  |  | 58.63 worst of 9 | model | unmet (stretch) |
+| SFDR stretch goal, model | at least 70 | dB |  |  |  | 67.84 worst of 9 | model | unmet (stretch) |
 | Self-checking controller bench around the model: failed checks | at most 0 |  | 0 |  |  |  | RTL | met |
 | Controller outputs still unknown after reset, Icarus | at most 0 |  | 0 |  |  |  | RTL | met |
 | Worst setup slack of the routed controller at 80 MHz, slow and fast corners, 5% derate | at least 0 | ns | 0.2454 |  |  |  | routed controller | met |
 | Worst hold slack of the routed controller, slow and fast corners, 5% derate | at least 0 | ns | 0.1758 |  |  |  | routed controller | met |
 | Detailed-route violations of the controller | at most 0 |  | 0 |  |  |  | routed controller | met |
+| Differential top plate 5 ns after the sampling edge, input-referred, largest difference between conversions of one held level after a far-low level, itself and a far-high level | at most 0.25 | LSB | 0.00292 | 0.00262 | 0.00411 |  | transistors (extracted array, schematic blocks) | met |
+| Largest difference between model and transistor codes on the eight-level ramp, mismatch samples at typical, where the groups and offsets of the model exist only with mismatch | at most 1 | LSB |  |  |  | 1 worst of 3 | model | met |
+| Largest difference between model and transistor codes on four held levels 0.1 to 0.45 LSB from their bin centres, where a model error under half an LSB shows | at most 1 | LSB | 0 | 1 | 1 |  | model | met |
+| Codes with no hit in the model's code-density ramp (about 63 conversions a code), that is codes with DNL of -1 LSB; DNL and INL are printed beside it | at most 0 |  |  |  |  | 0 worst of 9 | transistors (extracted array, schematic blocks) | met |
+| Conversions from the supply ramp until the output common mode stays within 5 mV of VCM | at most 2 |  | 1 | 2 | 3 |  | transistors (extracted array, schematic blocks) | unmet, pending |
+| Conversions from the supply ramp until each places the input within 1/4 LSB of the settled conversion and has its output common mode within 5 mV of VCM; the ramp discards three | at most 3 |  | 1 | 2 | 3 |  | transistors (extracted array, schematic blocks) | met |
+| The same count after a 90 ns reset in mid-conversion, from the first conversion after the reset | at most 2 |  | 0 | 0 | 0 |  | transistors (extracted array, schematic blocks) | met |
+| Output common mode against VCM at the end of amplification, switched steady state with every bottom plate on VCM | at most 5 | mV | 1.375 | 2.347 | 2.913 |  | transistors (extracted array, schematic blocks) | met |
+| Input-referred offset of the comparator, sigma of the mismatch samples: a bisection over short runs finds the input at the pins between the two decisions of the second strobe after turn-on | at most 2.5 | mV |  |  |  | 1.484 (sigma of 10 samples) | transistors (extracted array, schematic blocks) | met |
+| Input-referred offset of the comparator in every mismatch sample, within three sigmas of its 2.5 mV budget | at least -7.5, at most 7.5 | mV |  |  |  | 2.667 worst of 10 | transistors (extracted array, schematic blocks) | met |
+| Input-referred offset of the amplifier, sigma of the mismatch samples: the bench's DC paths across Cfb close it in unity gain, so its differential input settles at its own offset (0.0 mV without mismatch, and the output follows it within 0.03 mV) | at most 1 | mV |  |  |  | 1.074 (sigma of 10 samples) | transistors (extracted array, schematic blocks) | unmet, pending |
+| Saturation margin of the amplifier's tail at the loop bench's operating point, every mismatch sample | at least 0 | mV |  |  |  | 33.92 worst of 10 | transistors (extracted array, schematic blocks) | met |
+| Saturation margin of the amplifier's tail through the measured conversions | at least 0 | mV | 141.7 | 30.14 | 271.3 |  | transistors (extracted array, schematic blocks) | met |
+| From the split switch's gate below 0.3 V to SW1 closing, split control 500 ps late | at least 300 | ps | 974.6 | 1501 | 724 |  | transistors (extracted array, schematic blocks) | met |
+| From the sampling switch's gate below 0.3 V to the preamplifier's enable | at least 0 | ps | 374.8 | 632 | 269.4 |  | transistors (extracted array, schematic blocks) | met |
+| abs(Vgs) of the amplifier's input pair plus its tail's saturation voltage | at most 0.6 | V |  | 0.5856 |  |  | transistors (extracted array, schematic blocks) | met |
+| Bias current that the amplifier sources into the comparator's ibias port | at least 9, at most 11 | uA | 10.01 | 9.959 | 10.06 |  | transistors (extracted array, schematic blocks) | met |
+| CC5 settled to within 1/4 LSB 5 ns after it moves, every other bit on its VCM switch | at most 0.25 | LSB |  | 0.09261 |  |  | transistors (extracted array, schematic blocks) | met |
+| CC4 settled to within 1/4 LSB 5 ns after it moves, every other bit on its VCM switch | at most 0.25 | LSB |  | 0.07833 |  |  | transistors (extracted array, schematic blocks) | met |
+| Largest on-resistance of the sampling switch over the input range | at most 300 | Ohm | 205.6 | 237.1 | 198.6 |  | transistors (extracted array, schematic blocks) | met |
+| Spread of the sampling switch's on-resistance over the input range | at most 10 | % | 13.01 | 17.17 | 18.96 |  | transistors (extracted array, schematic blocks) | unmet, pending |
 | Wrong decisions of the comparator over one frame of 0.5 mV to 400 mV inputs | at most 0 |  | 0 | 0 | 0 |  | transistors (extracted array, schematic blocks) | met |
 | abs(Vgs) of the preamplifier's input pair plus its tail's saturation voltage | at most 600 | mV |  | 586.4 |  |  | transistors (extracted array, schematic blocks) | met |
-| Input-referred offset of the comparator, sigma of the mismatch samples: a bisection over short runs finds the input at the pins between the two decisions of the second strobe after turn-on | at most 2.5 | mV |  |  |  | 1.483 (sigma of 10 samples) | transistors (extracted array, schematic blocks) | met |
-| Input-referred offset of the comparator in every mismatch sample, within three sigmas of its 2.5 mV budget | at least -7.5, at most 7.5 | mV |  |  |  | 2.667 worst of 10 | transistors (extracted array, schematic blocks) | met |
-| CC5 settled to within 1/4 LSB 5 ns after it moves, every other bit on its VCM switch | at most 0.25 | LSB |  | 0.1031 |  |  | transistors (extracted array, schematic blocks) | met |
-| CC4 settled to within 1/4 LSB 5 ns after it moves, every other bit on its VCM switch | at most 0.25 | LSB |  | 0.0873 |  |  | transistors (extracted array, schematic blocks) | met |
 | Largest abs(Vgs) of any device of the bootstrapped switch, 1.0 V input | at most 1.32 | V |  |  | 1.392 |  | transistors (extracted array, schematic blocks) | unmet, pending |
 | Largest abs(Vgd) of any device of the bootstrapped switch, 1.0 V input | at most 1.32 | V |  |  | 1.412 |  | transistors (extracted array, schematic blocks) | unmet, pending |
 | Largest abs(Vds) of any device of the bootstrapped switch, 1.0 V input | at most 1.6 | V |  |  | 1.599 |  | transistors (extracted array, schematic blocks) | met |
 | Largest abs(Vds) of any device of the bootstrapped switch at slow, 1.0 V input | at most 1.6 | V |  | 1.68 |  |  | transistors (extracted array, schematic blocks) | unmet, pending |
 | Largest gate-to-bulk voltage of the bootstrapped switch while no channel shields the oxide | at most 1.32 | V |  |  | 1.389 |  | transistors (extracted array, schematic blocks) | unmet, pending |
-| Conversions from the supply ramp until the output common mode stays within 5 mV of VCM | at most 2 |  | 1 | 2 | 3 |  | transistors (extracted array, schematic blocks) | unmet, pending |
-| Conversions from the supply ramp until each places the input within 1/4 LSB of the settled conversion and has its output common mode within 5 mV of VCM; the ramp discards three | at most 3 |  | 1 | 2 | 3 |  | transistors (extracted array, schematic blocks) | met |
-| The same count after a 90 ns reset in mid-conversion, from the first conversion after the reset | at most 2 |  | 0 | 1 | 0 |  | transistors (extracted array, schematic blocks) | met |
-| Output common mode against VCM at the end of amplification, switched steady state with every bottom plate on VCM | at most 5 | mV | 1.379 | 2.363 | 2.919 |  | transistors (extracted array, schematic blocks) | met |
-| Saturation margin of the amplifier's tail through the measured conversions | at least 0 | mV | 141 | 29.57 | 270.7 |  | transistors (extracted array, schematic blocks) | met |
-| abs(Vgs) of the amplifier's input pair plus its tail's saturation voltage | at most 0.6 | V |  | 0.5856 |  |  | transistors (extracted array, schematic blocks) | met |
-| Input-referred offset of the amplifier, sigma of the mismatch samples: the bench's DC paths across Cfb close it in unity gain, so its differential input settles at its own offset (0.0 mV without mismatch, and the output follows it within 0.03 mV) | at most 1 | mV |  |  |  | 1.074 (sigma of 10 samples) | transistors (extracted array, schematic blocks) | unmet, pending |
-| Saturation margin of the amplifier's tail at the loop bench's operating point, every mismatch sample | at least 0 | mV |  |  |  | 32.76 worst of 10 | transistors (extracted array, schematic blocks) | met |
-| From the split switch's gate below 0.3 V to SW1 closing, split control 500 ps late | at least 300 | ps | 974.8 | 1498 | 723 |  | transistors (extracted array, schematic blocks) | met |
-| From the sampling switch's gate below 0.3 V to the preamplifier's enable | at least 0 | ps | 375 | 629 | 268.9 |  | transistors (extracted array, schematic blocks) | met |
-| Bias current that the amplifier sources into the comparator's ibias port | at least 9, at most 11 | uA | 10.01 | 9.959 | 10.06 |  | transistors (extracted array, schematic blocks) | met |
-| Largest on-resistance of the sampling switch over the input range | at most 300 | Ohm | 205.6 | 237.1 | 198.6 |  | transistors (extracted array, schematic blocks) | met |
-| Spread of the sampling switch's on-resistance over the input range | at most 10 | % | 13.01 | 17.17 | 18.96 |  | transistors (extracted array, schematic blocks) | unmet, pending |
 
 The differential full scale is 1.370 V and the LSB 1.338 mV. About 30 units of extracted
 wiring and 15 units of switch, amplifier and comparator load sit on each 240-unit top
@@ -93,19 +97,42 @@ capacitor mismatch of the extracted array and the measured offsets.
 
 | Where | SNDR (dB) | SFDR (dB) | ENOB (bit) |
 |---|---|---|---|
-| fast sample 1 | 59.00 | 72.68 | 9.51 |
-| fast sample 2 | 59.47 | 81.28 | 9.59 |
-| fast sample 3 | 58.47 | 68.61 | 9.42 |
-| slow sample 1 | 58.98 | 70.60 | 9.50 |
-| slow sample 2 | 59.42 | 76.00 | 9.58 |
-| slow sample 3 | 58.71 | 68.62 | 9.46 |
-| typ sample 1 | 59.11 | 72.07 | 9.53 |
-| typ sample 2 | 59.71 | 81.02 | 9.63 |
-| typ sample 3 | 58.81 | 68.57 | 9.48 |
+| fast sample 1 | 59.81 | 73.01 | 9.64 |
+| fast sample 2 | 60.21 | 80.69 | 9.71 |
+| fast sample 3 | 58.90 | 67.84 | 9.49 |
+| slow sample 1 | 58.96 | 71.68 | 9.50 |
+| slow sample 2 | 59.39 | 77.81 | 9.57 |
+| slow sample 3 | 58.63 | 68.57 | 9.45 |
+| typ sample 1 | 59.14 | 73.39 | 9.53 |
+| typ sample 2 | 59.71 | 80.73 | 9.63 |
+| typ sample 3 | 58.72 | 68.17 | 9.46 |
 
 ![Model spectrum](datasheet_spectrum.png)
 
 The spectrum is the run at typ sample 1.
+
+## Static linearity (model)
+
+The model converts a slow ramp that runs 8 LSB past each end of the range, with about 63
+conversions a code and its noise on. DNL is each code's hit count over the mean of the
+inner codes, less one. INL is the transition level against the line through the first and
+last transitions. A code with DNL of -1 is missing.
+
+| Where | DNL min (LSB) | DNL max (LSB) | INL max (LSB) | Missing inner codes |
+|---|---|---|---|---|
+| fast sample 1 | -0.29 | 0.24 | 0.35 | 0 |
+| fast sample 2 | -0.13 | 0.21 | 0.33 | 0 |
+| fast sample 3 | -0.30 | 0.43 | 0.57 | 0 |
+| slow sample 1 | -0.41 | 0.21 | 0.55 | 0 |
+| slow sample 2 | -0.62 | 0.16 | 0.51 | 0 |
+| slow sample 3 | -0.71 | 0.16 | 0.60 | 0 |
+| typ sample 1 | -0.29 | 0.17 | 0.39 | 0 |
+| typ sample 2 | -0.25 | 0.16 | 0.37 | 0 |
+| typ sample 3 | -0.48 | 0.22 | 0.55 | 0 |
+
+![Model DNL and INL](datasheet_linearity.png)
+
+The plot is the run at typ sample 1.
 
 ## Linearity (transistors)
 

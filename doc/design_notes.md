@@ -423,3 +423,15 @@ and the next run took 170 minutes of CPU and 50 minutes of wall time. That is st
 the 150-minute budget. The residue bench (three runs of thirteen frames) and the six
 ramps take about two thirds of it, the model's transistor ramps an eighth, and the
 model's parameter runs (about 45 s each, 21 times with the fault) most of the rest.
+
+**CI time after the split.** With the transistor ramp run once a corner and sample, the
+residue frames split into a gain and a start-up bench, KLU in the transient decks and one
+job more than cores, `.ci/run` on a clean clone of b33400f took 34 min 54 s of wall time
+and 220 minutes of CPU (nine jobs on eight cores), still five minutes over 30. The
+converter's benches took 27.5 minutes and its faults 7. The ramp runs longer than before
+(four off-centre levels and the model's parameter runs, about 13.6 minutes each with every
+core busy), and the new memory bench (eight conversions at reltol 1e-4, about 11 minutes
+each loaded) and the code density add to it. A memory bench at reltol 3e-4 with KLU read
+0.0048 LSB instead of 0.0026 LSB at slow and was not faster on a loaded machine, so it stays
+at 1e-4. What remains to cut is in the ramp and the memory bench, whose conversions are
+where the time goes.
