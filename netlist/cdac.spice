@@ -79,8 +79,8 @@ xdfa fine vcm cdac_g8
 xdfb fine vcm cdac_g4
 
 * Cfb, 21 of its 24 units, top plate on the summing node
-* With this trim and the estimated wires the extracted array gives 7.888, 8.004 and 8.079 at
-* slow, typical and fast (residue bench).
+* With this trim and the estimated wires the extracted array gives 7.888, 8.009 and 8.077 at
+* slow, typical and fast (residue bench in the CI run of b33400f).
 xfba fbin fbout cdac_g16
 xfbb fbin fbout cdac_g4
 xfbc fbin fbout cdac_unit
