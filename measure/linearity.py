@@ -1,5 +1,6 @@
 """Code-density DNL and INL of the model on a slow ramp slightly beyond full scale."""
 
+import concurrent.futures
 from pathlib import Path
 
 import numpy as np
@@ -87,11 +88,23 @@ def figures(counts):
     }
 
 
-def code_density(params_path, workdir, seed, noise=True, hits=HITS_PER_CODE):
+# The ramp is converted in three pieces side by side, each a run of its own with its own noise
+# seed; only the first conversion of a piece lacks its predecessor's memory term.
+PIECES = 3
+PIECE_SEED_STEP = 1000
+
+
+def code_density(params_path, workdir, seed, noise=True, hits=HITS_PER_CODE, pieces=PIECES):
     """The model's code-density figures on its own full scale, with the ramp's codes."""
     full_scale = model_run.full_scale(params_path, workdir)
     levels = ramp_levels(full_scale, hits)
-    codes = model_run.run_ramp(params_path, list(levels), workdir, seed=seed, noise=noise)
+    parts = [part for part in np.array_split(levels, max(1, pieces)) if len(part)]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(parts)) as pool:
+        futures = [pool.submit(model_run.run_ramp, params_path, list(part), workdir,
+                               seed=seed + PIECE_SEED_STEP * k, noise=noise)
+                   for k, part in enumerate(parts)]
+        concurrent.futures.wait(futures)
+        codes = [code for future in futures for code in future.result()]
     result = figures(histogram(codes))
     result["conversions"] = len(codes)
     return result

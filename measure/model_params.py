@@ -1,9 +1,9 @@
 """Parameter runs of the real-number model: short block simulations, fitted into its parameter file."""
 
+import concurrent.futures
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -310,22 +310,23 @@ def check_log(name, text):
 
 
 def run_deck(name, text, workdir):
-    """Runs one deck in workdir; returns its log and the CPU seconds it took."""
+    """Runs one deck in workdir; returns its log and the CPU seconds it took. The CPU time is
+    that child's own, from wait4, so decks may run side by side."""
     deck = workdir / ("%s.sp" % name)
     log = workdir / ("%s.log" % name)
     deck.write_text(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as output:
-        result = subprocess.run([NGSPICE, "-b", deck.name], cwd=workdir, stdout=output,
-                                stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        process = subprocess.Popen([NGSPICE, "-b", deck.name], cwd=workdir, stdout=output,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
     if not log.exists():
         raise ParameterError("%s: ngspice left no log" % name)
     output_text = log.read_text(errors="replace")
     check_log(name, output_text)
-    if result.returncode != 0:
-        raise ParameterError("%s: ngspice exited with %d (%s)" % (name, result.returncode, log))
+    if process.returncode != 0:
+        raise ParameterError("%s: ngspice exited with %d (%s)" % (name, process.returncode, log))
     return output_text, cpu
 
 
@@ -722,7 +723,27 @@ def same_draw(logs):
         raise ParameterError("the decks drew different mismatch samples: %s" % draws)
 
 
-def run_all(setting, workdir, runs=RUNS):
+# The decks are independent, so they run side by side, longest first (about 22, 17, 14, 10,
+# 7, 3 and 1 s of CPU at typical): three at once end them in about 26 s instead of 74 s.
+PARALLEL_RUNS = 3
+LONGEST_FIRST = ["memory", "charge", "amplifier", "capacitance", "comparator_offset",
+                 "amplifier_noise", "comparator_noise"]
+
+
+def run_one(name, template, values, workdir):
+    """One parameter deck; Gear's too-small step on a deck that allows it repeats the deck
+    with trapezoidal integration. Returns the log, the CPU seconds and whether it repeated."""
+    try:
+        log, cpu = run_deck(name, fill(template, values), workdir)
+        return log, cpu, False
+    except ParameterError as error:
+        if "@integration@" not in template or "timestep too small" not in str(error).lower():
+            raise
+    log, cpu = run_deck(name, fill(template, {**values, "integration": "method=trap"}), workdir)
+    return log, cpu, True
+
+
+def run_all(setting, workdir, runs=RUNS, parallel=PARALLEL_RUNS):
     common = {"header": setting["header"], "netlist": setting["netlist"],
               "front_end": ROOT / "netlist" / "sar_adc.spice",
               "front_end_blocks": ROOT / "netlist" / "front_end.spice",
@@ -731,18 +752,21 @@ def run_all(setting, workdir, runs=RUNS):
     extra = {"amplifier": amplifier_controls(setting["vcm"]), "charge": charge_controls(charge_plan()),
              "memory": memory_controls(setting["vcm"]), "comparator_offset": offset_controls()}
     (workdir / WAVEFORM).unlink(missing_ok=True)
+    order = sorted(runs, key=lambda name: LONGEST_FIRST.index(name) if name in LONGEST_FIRST
+                   else len(LONGEST_FIRST))
     logs, cpu = {}, {}
-    for name in runs:
-        template = (DECKS / ("%s.sp" % name)).read_text()
-        values = {**common, **extra.get(name, {}), "integration": ""}
-        try:
-            logs[name], cpu[name] = run_deck(name, fill(template, values), workdir)
-        except ParameterError as error:
-            if "@integration@" not in template or "timestep too small" not in str(error).lower():
-                raise
-            values["integration"] = "method=trap"
-            logs[name], cpu[name] = run_deck(name, fill(template, values), workdir)
-            print("%s: Gear stopped on a too-small time step, repeated with trapezoidal integration" % name)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, parallel)) as pool:
+        futures = {}
+        for name in order:
+            template = (DECKS / ("%s.sp" % name)).read_text()
+            values = {**common, **extra.get(name, {}), "integration": ""}
+            futures[name] = pool.submit(run_one, name, template, values, workdir)
+        # every deck ends before the first error is raised, so no ngspice outlives the bench
+        concurrent.futures.wait(futures.values())
+        for name in runs:
+            logs[name], cpu[name], repeated = futures[name].result()
+            if repeated:
+                print("%s: Gear stopped on a too-small time step, repeated with trapezoidal integration" % name)
     same_draw(logs)
     return logs, cpu
 

@@ -166,15 +166,21 @@ def ramp_deck(root, header, netlist):
     return "\n".join([title, ".include %s" % header, ".include %s" % netlist] + body) + "\n"
 
 
-def transistor_ramp(root, workdir):
-    """Levels, codes, power terms and held top plates of the transistor ramp."""
+def start_transistor_ramp(root, workdir):
+    """Starts the transistor ramp's ngspice; finish_transistor_ramp waits for it."""
     deck = workdir / "ramp.sp"
     log = workdir / "ramp.log"
     deck.write_text(ramp_deck(root, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")))
-    result = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)], cwd=workdir,
+    return subprocess.Popen(["ngspice", "-b", "-o", str(log), str(deck)], cwd=workdir,
                             stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
-    if result.returncode != 0 or not log.exists():
-        raise RampError("the transistor ramp failed (ngspice exit %d, %s)" % (result.returncode, log))
+
+
+def finish_transistor_ramp(process, root, workdir):
+    """Levels, codes, power terms and held top plates of the transistor ramp."""
+    log = workdir / "ramp.log"
+    returncode = process.wait()
+    if returncode != 0 or not log.exists():
+        raise RampError("the transistor ramp failed (ngspice exit %d, %s)" % (returncode, log))
     levels = read_levels((root / RAMP_DECK).read_text())
     codes, power, tops = read_log(log.read_text(errors="replace"))
     codes = np.array(complete(codes, len(levels), "codes"))
@@ -221,14 +227,18 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.parse_args(argv)
     root = Path.cwd().resolve()
+    process = None
     try:
         workdir = Path(environment("SIGNOFF_DIR")).resolve()
 
-        # the short parameter runs first, so that a broken one stops the bench early
+        # The transistor ramp is the longest run, so it starts first and the model's short
+        # parameter runs go beside it; a broken parameter run still stops the bench.
+        process = start_transistor_ramp(root, workdir)
         params, parameters = model_params.characterise(workdir)
         for name, value in parameters.items():
             print("%s = %.6g" % (name, value))
-        levels, codes, power, tops = transistor_ramp(root, workdir)
+        levels, codes, power, tops = finish_transistor_ramp(process, root, workdir)
+        process = None
 
         # ngspice's transient is noiseless, so the model runs with its noise off here
         lsb = model_params.full_scale(root) / 1024
@@ -239,6 +249,10 @@ def main(argv=None):
     except (OSError, ValueError, RampError, model_params.ParameterError, model_run.ModelRunError) as error:
         print("ramp: %s" % error, file=sys.stderr)
         return 1
+    finally:
+        if process is not None and process.poll() is None:
+            process.kill()
+            process.wait()
     for line in lines:
         print(line)
     for name, value in figures.items():

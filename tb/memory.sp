@@ -34,7 +34,10 @@ vdiff vd 0 pwl(
 + {6*tconv-120n} {(level5-512)*lsb} {6*tconv-120n+tstep} {(level6-512)*lsb}
 + {7*tconv-120n} {(level6-512)*lsb} {7*tconv-120n+tstep} {(level7-512)*lsb} )
 
-.option method=gear reltol=1e-4
+* reltol 3e-3 with KLU: at slow against 1e-4 without it, every code stays, the held top plate
+* 5 ns after the edge moves by 0.015 LSB at most and the figure reads 0.0030 against 0.0026
+* LSB, in a third of the run time
+.option method=gear reltol=3e-3 klu
 .save v(samp) v(valid) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 + v(xadc.left_p) v(xadc.left_n)
 

@@ -28,9 +28,10 @@ vdiff vd 0 pwl(
 + {4*tconv-120n} {(level-512)*lsb} {4*tconv-120n+tstep} {(level_before_reset-512)*lsb}
 + {5*tconv-120n} {(level_before_reset-512)*lsb} {5*tconv-120n+tstep} {(level-512)*lsb} )
 
-* reltol 1e-3 as in the ramp: against 1e-4 no counted conversion's output common mode moved
-* by more than 0.15 mV
-.option method=gear reltol=1e-3 klu
+* reltol 3e-3 as in the ramp: against 1e-4 no counted conversion's output common mode moved
+* by more than 0.15 mV at 1e-3, and against 1e-3 by 0.10, 0.07 and 0.13 mV at 3e-3 (typical,
+* slow, fast) with every count the same, in 30 % less time
+.option method=gear reltol=3e-3 klu
 .save v(split) v(amp) v(vcm) v(valid)
 + v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 + v(xadc.left_p) v(xadc.left_n) v(xadc.fine_p) v(xadc.fine_n) v(xadc.fbout_p) v(xadc.fbout_n)

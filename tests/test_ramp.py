@@ -56,7 +56,7 @@ def test_off_centre_levels_sit_away_from_their_centres_on_both_sides_of_mid_scal
 
 def test_deck_runs_with_klu_and_reads_every_conversion():
     text = DECK.read_text()
-    assert ".option method=gear reltol=1e-3 klu" in text
+    assert ".option method=gear reltol=3e-3 klu" in text
     assert "while k < %d" % len(deck_levels()) in text
 
 
@@ -260,8 +260,9 @@ def test_failed_or_silent_transistor_ramp_fails(tmp_path, monkeypatch, script):
     monkeypatch.setenv("PATH", fake_ngspice(tmp_path, script) + ":/usr/bin:/bin")
     monkeypatch.setenv("SIGNOFF_HEADER", "/h/header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "/n/cells.spice")
+    process = ramp.start_transistor_ramp(ROOT, tmp_path)
     with pytest.raises(ramp.RampError):
-        ramp.transistor_ramp(ROOT, tmp_path)
+        ramp.finish_transistor_ramp(process, ROOT, tmp_path)
 
 
 def test_run_outside_signoff_fails(monkeypatch):
