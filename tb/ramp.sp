@@ -65,8 +65,9 @@ vdiff vd 0 pwl(
 + {20*tconv-120n} {(level19-512)*lsb} {20*tconv-120n+tstep} {(level20-512)*lsb} )
 
 * reltol 3e-3: side by side with 1e-3 (typical, slow, fast) the code errors stay 0.607, 0.664
-* and 0.378 LSB, the held top plates move by 0.016, 0.054 and 0.008 LSB, and one end code at
-* fast whose level sits 0.01 LSB from its bin edge turns from 47 to 48; the run takes 28 % less
+* and 0.378 LSB, the held top plates move by 0.028, 0.095 and 0.013 LSB (at slow 0.095 and
+* 0.071 LSB on two conversions, the rest within 0.04), and one end code at fast whose top
+* plate agrees within 0.01 LSB turns from 47 to 48; the run takes 28 % less CPU
 .option method=gear reltol=3e-3 klu
 .save v(valid) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(samp)
 + v(xadc.left_p) v(xadc.left_n)

@@ -20,7 +20,7 @@ three to amplify and five fine decisions. The code is clip(16 C + F - 8, 0, 1023
 ## Results
 
 Every figure below except the comparator's noise comes from one CI run (`.ci/run` on a
-clean clone of commit b33400f), that is `signoff run signoff/sar_adc.toml`. The split
+clean clone of commit ed68a4b), that is `signoff run signoff/sar_adc.toml`. The split
 array is drawn and extracted (its `layout` key in `signoff/sar_adc.toml`), so every bench
 simulates the extracted array, and the other blocks are schematics with junction areas and
 estimated wire loads, among them the wires between the array's ports and the other blocks
@@ -43,7 +43,7 @@ says so.
 | Amplifier tail margin | 0 mV | 141.7 mV | 30.1 mV | 271.3 mV | 33.9 mV worst of 10 at slow | residue, ota_loops |
 | Comparator offset, sigma | 2.5 mV |  |  |  | 1.48 mV of 10, all within 2.67 mV | comparator_offset |
 | Comparator noise, input-referred (estimate) | 0.5 mV | 251 uV | 210 uV | 311 uV |  | comparator_noise |
-| Top plate 5 ns after sampling, one level after different predecessors | 0.25 LSB | 0.0029 LSB | 0.0026 LSB | 0.0041 LSB |  | memory |
+| Top plate 5 ns after sampling, one level after different predecessors | 0.25 LSB | 0.0031 LSB | 0.0030 LSB | 0.0040 LSB |  | memory |
 | Output common mode at the end of amplification | 5 mV | 1.37 mV | 2.35 mV | 2.91 mV |  | cmfb_phases |
 | Conversions until the output common mode stays within 5 mV | 2 | 1 | 2 | 3 (unmet) |  | residue_startup |
 | Conversions lost after power-up, after a reset | 3, 2 | 1, 0 | 2, 0 | 3, 0 |  | residue_startup |
@@ -54,11 +54,11 @@ says so.
 | Sampling switch on-resistance spread | 10 % | 13 % (unmet) | 17 % (unmet) | 19 % (unmet) |  | switch_ron |
 | Switch abs(Vgs), abs(Vgd), gate to bulk | 1.32 V |  |  | 1.39, 1.41, 1.39 V (unmet) |  | switch_stress |
 | Switch abs(Vds) | 1.6 V |  | 1.68 V (unmet) | 1.599 V |  | switch_stress |
-| Model against transistors, largest code difference on the ramp | 1 LSB | 1 LSB | 1 LSB | 1 LSB | 1 LSB worst of 3 | ramp |
+| Model against transistors, largest code difference on the ramp | 1 LSB | 1 LSB | 1 LSB | 0 LSB | 1 LSB worst of 3 | ramp |
 | The same on four off-centre levels | 1 LSB | 0 LSB | 1 LSB | 1 LSB |  | ramp |
 | SNDR, model, -1 dBFS near Nyquist | 57 dB |  |  |  | 58.63 dB worst of 9 (3 a corner) | model_fft |
 | SFDR, model (stretch 70 dB) |  |  |  |  | 67.84 dB worst of 9 | model_fft |
-| Missing codes, model code density (DNL -1 LSB) | 0 |  |  |  | 0 in every one of 9; DNL -0.71 to 0.43 LSB, INL within 0.60 LSB | model_fft |
+| Missing codes, model code density (DNL -1 LSB) | 0 |  |  |  | 0 in every one of 9; DNL -0.68 to 0.43 LSB, INL within 0.62 LSB | model_fft |
 | Controller bench failures, unknown outputs after reset | 0 | 0, 0 |  |  |  | logic |
 | Routed controller at 80 MHz: setup and hold slack, route violations | 0 ns, 0 ns, 0 | 0.245 ns, 0.176 ns, 0 |  |  |  | flow |
 
@@ -71,12 +71,11 @@ capacitance by block is in `doc/design_notes.md` (`topplate_account`).
 The differential full scale is 1.370 V (LSB 1.338 mV). The top plate carries extracted
 wiring and switch, amplifier and comparator load, which scale the coarse steps to about
 0.86 of the 1.6 VREF that the capacitor ratios alone would give. The whole CI run took
-220 minutes of CPU and 34 minutes 54 seconds of wall time with nine jobs on eight cores,
-which misses the specification's 30 minutes by five. The converter's configuration ran its
-benches for 27.5 minutes and its planted faults for 7 minutes. Of the benches' run time the
-six ramps (transistors and model) take 40 %, the memory bench 14 %, the residue gain and
-start-up benches 10 and 9 %, the model's FFT and code density 8 % and the Miller fault's
-nine model runs 8 %.
+180 minutes of CPU and 23 minutes 13 seconds of wall time with nine jobs on eight cores,
+within the specification's 30 minutes. The converter's configuration ran its benches for
+19.9 minutes and its planted faults for 2.9 minutes. Of the benches' run time the six ramps
+(transistors and model) take 45 %, the residue gain and start-up benches 17 and 9 %, the
+model's FFT and code density 8 %, the memory bench 8 % and the CMFB phase bench 6 %.
 
 After power-up the first conversion at typical, two at slow and three at fast are lost, so
 the ramp discards three. A reset in mid-conversion loses only the conversion that it

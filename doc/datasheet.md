@@ -7,7 +7,7 @@ bootstrapped switch then splits the top plate, the residue amplifier drives the 
 eight times the residue, and a 5-bit fine search with one bit of overlap finishes the code on
 the same comparator. The code is clip(16 C + F - 8, 0, 1023).
 
-Every figure below comes from the `signoff run signoff/sar_adc.toml` of 2026-12-24 05:04 UTC, which ended SIGNOFF OPEN. Transistor figures are simulated with the array
+Every figure below comes from the `signoff run signoff/sar_adc.toml` of 2026-12-24 11:23 UTC, which ended SIGNOFF OPEN. Transistor figures are simulated with the array
 drawn and extracted and the other blocks as schematics with junction areas and estimated
 wire loads. Model figures come from the real-number SystemVerilog model, whose parameters
 are taken from short block runs at the same corner and mismatch sample.
@@ -46,8 +46,8 @@ Monte Carlo sections with fixed seeds.
 | Residue amplifier DC gain | at least 60 | dB | 79.51 | 81.6 | 72.7 |  | transistors (extracted array, schematic blocks) | met |
 | Residue amplifier phase margin, differential loop | at least 55 | deg | 65.57 | 81.42 | 59.05 |  | transistors (extracted array, schematic blocks) | met |
 | Residue amplifier phase margin, common-mode feedback loop | at least 55 | deg | 62.75 | 61.93 | 57.92 |  | transistors (extracted array, schematic blocks) | met |
-| Power from VDD, VREF and VCM while converting, transistors, typical | at most 3 | mW | 0.5283 |  |  |  | transistors (extracted array, schematic blocks) | met |
-| Largest difference between model and transistor codes on the eight-level ramp | at most 1 | LSB | 1 | 1 | 1 |  | model | met |
+| Power from VDD, VREF and VCM while converting, transistors, typical | at most 3 | mW | 0.5282 |  |  |  | transistors (extracted array, schematic blocks) | met |
+| Largest difference between model and transistor codes on the eight-level ramp | at most 1 | LSB | 1 | 1 | 0 |  | model | met |
 | SNDR, 4096-point FFT, -1 dBFS input near Nyquist, 5 MS/s, model, every corner with mismatch samples | at least 57 | dB |  |  |  | 58.63 worst of 9 | model | met |
 | SNDR stretch goal, model | at least 59 | dB |  |  |  | 58.63 worst of 9 | model | unmet (stretch) |
 | SFDR stretch goal, model | at least 70 | dB |  |  |  | 67.84 worst of 9 | model | unmet (stretch) |
@@ -56,7 +56,7 @@ Monte Carlo sections with fixed seeds.
 | Worst setup slack of the routed controller at 80 MHz, slow and fast corners, 5% derate | at least 0 | ns | 0.2454 |  |  |  | routed controller | met |
 | Worst hold slack of the routed controller, slow and fast corners, 5% derate | at least 0 | ns | 0.1758 |  |  |  | routed controller | met |
 | Detailed-route violations of the controller | at most 0 |  | 0 |  |  |  | routed controller | met |
-| Differential top plate 5 ns after the sampling edge, input-referred, largest difference between conversions of one held level after a far-low level, itself and a far-high level | at most 0.25 | LSB | 0.00292 | 0.00262 | 0.00411 |  | transistors (extracted array, schematic blocks) | met |
+| Differential top plate 5 ns after the sampling edge, input-referred, largest difference between conversions of one held level after a far-low level, itself and a far-high level | at most 0.25 | LSB | 0.00314 | 0.00299 | 0.00404 |  | transistors (extracted array, schematic blocks) | met |
 | Largest difference between model and transistor codes on the eight-level ramp, mismatch samples at typical, where the groups and offsets of the model exist only with mismatch | at most 1 | LSB |  |  |  | 1 worst of 3 | model | met |
 | Largest difference between model and transistor codes on four held levels 0.1 to 0.45 LSB from their bin centres, where a model error under half an LSB shows | at most 1 | LSB | 0 | 1 | 1 |  | model | met |
 | Codes with no hit in the model's code-density ramp (about 63 conversions a code), that is codes with DNL of -1 LSB; DNL and INL are printed beside it | at most 0 |  |  |  |  | 0 worst of 9 | transistors (extracted array, schematic blocks) | met |
@@ -120,15 +120,15 @@ last transitions. A code with DNL of -1 is missing.
 
 | Where | DNL min (LSB) | DNL max (LSB) | INL max (LSB) | Missing inner codes |
 |---|---|---|---|---|
-| fast sample 1 | -0.29 | 0.24 | 0.35 | 0 |
-| fast sample 2 | -0.13 | 0.21 | 0.33 | 0 |
-| fast sample 3 | -0.30 | 0.43 | 0.57 | 0 |
-| slow sample 1 | -0.41 | 0.21 | 0.55 | 0 |
+| fast sample 1 | -0.29 | 0.24 | 0.39 | 0 |
+| fast sample 2 | -0.13 | 0.19 | 0.30 | 0 |
+| fast sample 3 | -0.29 | 0.43 | 0.56 | 0 |
+| slow sample 1 | -0.40 | 0.21 | 0.49 | 0 |
 | slow sample 2 | -0.62 | 0.16 | 0.51 | 0 |
-| slow sample 3 | -0.71 | 0.16 | 0.60 | 0 |
-| typ sample 1 | -0.29 | 0.17 | 0.39 | 0 |
+| slow sample 3 | -0.68 | 0.17 | 0.62 | 0 |
+| typ sample 1 | -0.29 | 0.17 | 0.42 | 0 |
 | typ sample 2 | -0.25 | 0.16 | 0.37 | 0 |
-| typ sample 3 | -0.48 | 0.22 | 0.55 | 0 |
+| typ sample 3 | -0.48 | 0.29 | 0.55 | 0 |
 
 ![Model DNL and INL](datasheet_linearity.png)
 

@@ -186,7 +186,8 @@ lay above the present one.
 **Time step capped by the deck.** A transient step of 20 ps is also ngspice's largest
 step, so the ramp ran over 20 minutes. The decks now give 0.2 ns and let the truncation
 error set the step. The ramp runs with reltol 1e-3, which halved its time again; the
-other benches keep 1e-4.
+other benches keep 1e-4 (the ramp, memory and start-up decks have since gone to 3e-3, see
+CI time within 30 minutes).
 
 **Residue benches at reltol 1e-3.** The 13-frame residue bench was split into a gain bench
 (`residue`, eight frames) and a start-up bench (`residue_startup`, ten frames). At reltol 1e-3
@@ -194,8 +195,8 @@ the gain bench ran in half the time (257 s against 521 s at typical) but moved t
 0.0028 at typical and 0.0030 at fast against the 13-frame deck at 1e-4. It runs at 3e-4,
 which moves the gain by 0.001 at most (8.0038, 7.8883 and 8.0787 against 8.0046, 7.8884 and
 8.0796) and the gain frames' common mode by 0.03 mV at most, in about 330 s. The start-up
-bench moved no counted conversion's common mode by more than 0.15 mV at 1e-3 and stays
-there. All these runs have the extracted array with the estimated wires.
+bench moved no counted conversion's common mode by more than 0.15 mV at 1e-3 (and now runs
+at 3e-3, see below). All these runs have the extracted array with the estimated wires.
 
 **Start-up bench without the gain frames.** With the reset in a conversion that followed
 others on the same level, the first conversion after the reset at slow read -1.73 mV of
@@ -435,3 +436,35 @@ each loaded) and the code density add to it. A memory bench at reltol 3e-4 with 
 0.0048 LSB instead of 0.0026 LSB at slow and was not faster on a loaded machine, so it stays
 at 1e-4. What remains to cut is in the ramp and the memory bench, whose conversions are
 where the time goes.
+
+**CI time within 30 minutes.** Neither a larger step nor a looser truncation tolerance
+shortens the ramp: on the typical ramp a largest step of 0.5, 1 or 2 ns instead of 0.2 ns
+saved under 2 %, and trtol 14 or Gear of order 3 gave the same codes to the last digit in
+the same time. A profile of 300 ns of the ramp puts three quarters of the run in the PSP
+model's evaluation, so the run's length is its Newton iterations, about 3.4 a time point,
+and reltol sets those. Side by side against the decks at their old tolerance, each at one
+corner on this machine with up to eight runs at once:
+
+- Ramp at reltol 3e-3 against 1e-3: code errors 0.607, 0.664 and 0.378 LSB at typical, slow
+  and fast in both; held top plates (read 1 ns before CC5 moves, inside the comparator's
+  turn-on) within 0.028, 0.095 and 0.013 LSB, at slow 0.095 and 0.071 LSB on two conversions
+  and within 0.04 LSB on the rest; one end code at fast, whose top plate agrees within
+  0.01 LSB, turns from 47 to 48. 524 s against 728 s of CPU at typical.
+- Memory bench at reltol 3e-3 with KLU against 1e-4 without it (slow): every code the same,
+  the top plate 5 ns after the edge within 0.015 LSB, the figure 0.0030 against 0.0026 LSB,
+  206 s of CPU against 589 s with KLU alone at 1e-4 and 314 s at 1e-3 with KLU (the deck
+  without KLU took about 640 s of wall time beside them).
+- Start-up bench at reltol 3e-3 against 1e-3: every count the same at the three corners, the
+  counted conversions' output common mode within 0.10, 0.07 and 0.13 mV, 30 % less time.
+- The CMFB phase bench at 3e-3 moved its figure by 0.22 mV at slow (2.35 to 2.12 mV) to save
+  about 45 s a corner, so it stays at 1e-4; the residue gain bench stays at 3e-4.
+
+The model's seven parameter decks are independent, so they now run three at a time (longest
+first), the transistor ramp starts before them, and the model's code-density ramp runs in
+three pieces side by side with their own noise seeds. The model's FFT bench took 44 s of wall
+time instead of 110 s at typical with the same parameters to the last digit (its DNL and INL
+move by up to 0.016 LSB with the pieces' seeds). `.ci/run` on a clean clone of ed68a4b then
+took 23 min 13 s of wall time and 180 minutes of CPU with nine jobs on eight cores: 19.9
+minutes of benches and 2.9 of faults. Of the benches' run time the six ramps take 45 %, the
+residue gain bench 17 %, the start-up bench 9 %, the model's FFT 8 %, the memory bench 8 %,
+the CMFB phase bench 6 % and the comparator's offset runs 4 %.
