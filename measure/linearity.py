@@ -89,7 +89,7 @@ def figures(counts):
 
 
 # The ramp is converted in three pieces side by side, each a run of its own with its own noise
-# seed; only the first conversion of a piece lacks its predecessor's memory term.
+# seed; the first conversion of a piece takes mid-scale as its predecessor in the memory term.
 PIECES = 3
 PIECE_SEED_STEP = 1000
 
@@ -103,7 +103,6 @@ def code_density(params_path, workdir, seed, noise=True, hits=HITS_PER_CODE, pie
         futures = [pool.submit(model_run.run_ramp, params_path, list(part), workdir,
                                seed=seed + PIECE_SEED_STEP * k, noise=noise)
                    for k, part in enumerate(parts)]
-        concurrent.futures.wait(futures)
         codes = [code for future in futures for code in future.result()]
     result = figures(histogram(codes))
     result["conversions"] = len(codes)

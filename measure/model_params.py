@@ -4,11 +4,12 @@ import concurrent.futures
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
+
+from measure import child
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "tb" / "model"
@@ -310,23 +311,18 @@ def check_log(name, text):
 
 
 def run_deck(name, text, workdir):
-    """Runs one deck in workdir; returns its log and the CPU seconds it took. The CPU time is
-    that child's own, from wait4, so decks may run side by side."""
+    """Runs one deck in workdir; returns its log and its own CPU seconds."""
     deck = workdir / ("%s.sp" % name)
     log = workdir / ("%s.log" % name)
     deck.write_text(text)
     with open(log, "w") as output:
-        process = subprocess.Popen([NGSPICE, "-b", deck.name], cwd=workdir, stdout=output,
-                                   stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    cpu = usage.ru_utime + usage.ru_stime
+        returncode, cpu = child.run([NGSPICE, "-b", deck.name], workdir, output)
     if not log.exists():
         raise ParameterError("%s: ngspice left no log" % name)
     output_text = log.read_text(errors="replace")
     check_log(name, output_text)
-    if process.returncode != 0:
-        raise ParameterError("%s: ngspice exited with %d (%s)" % (name, process.returncode, log))
+    if returncode != 0:
+        raise ParameterError("%s: ngspice exited with %d (%s)" % (name, returncode, log))
     return output_text, cpu
 
 
@@ -761,8 +757,7 @@ def run_all(setting, workdir, runs=RUNS, parallel=PARALLEL_RUNS):
             template = (DECKS / ("%s.sp" % name)).read_text()
             values = {**common, **extra.get(name, {}), "integration": ""}
             futures[name] = pool.submit(run_one, name, template, values, workdir)
-        # every deck ends before the first error is raised, so no ngspice outlives the bench
-        concurrent.futures.wait(futures.values())
+        # leaving the pool waits for every deck, so no ngspice outlives a failed one
         for name in runs:
             logs[name], cpu[name], repeated = futures[name].result()
             if repeated:

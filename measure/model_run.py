@@ -3,12 +3,11 @@
 import math
 import os
 import re
-import resource
 import subprocess
 import tempfile
 from pathlib import Path
 
-from measure import fft
+from measure import child, fft
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "rtl" / "sar_ctrl.sv", ROOT / "model" / "adc_model.sv", ROOT / "model" / "converter_tb.sv"]
@@ -91,17 +90,16 @@ def _simulate(params_path, workdir, seed, noise, arguments, count, tag):
         command.append("+params=%s" % Path(params_path).resolve())
     command += arguments
 
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log_path = run_dir / "vvp.log"
     try:
-        result = subprocess.run(command, capture_output=True, text=True, cwd=run_dir, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
+        with open(log_path, "w") as output:
+            returncode, cpu = child.run(command, run_dir, output, timeout=TIMEOUT_S)
+    except child.ChildTimeout:
         raise ModelRunError("vvp ran longer than %d s in %s" % (TIMEOUT_S, run_dir))
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = result.stdout + result.stderr
-    (run_dir / "vvp.log").write_text(log)
+    log = log_path.read_text(errors="replace")
 
-    if result.returncode != 0 or re.search(r"^(FATAL|ERROR)", log, re.M):
-        raise ModelRunError("vvp failed with exit code %d:\n%s" % (result.returncode, log))
+    if returncode != 0 or re.search(r"^(FATAL|ERROR)", log, re.M):
+        raise ModelRunError("vvp failed with exit code %d:\n%s" % (returncode, log))
     figures = {}
     for line in log.splitlines():
         match = FIGURE.match(line)
@@ -111,7 +109,7 @@ def _simulate(params_path, workdir, seed, noise, arguments, count, tag):
         raise ModelRunError("the model printed no full scale:\n%s" % log)
 
     levels, codes, tops = read_codes(codes_path, count)
-    figures["cpu_s"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    figures["cpu_s"] = cpu
     figures["tops"] = tops
     return levels, codes, figures
 
