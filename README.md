@@ -76,6 +76,9 @@ within the specification's 30 minutes. The converter's configuration ran its ben
 19.9 minutes and its planted faults for 2.9 minutes. Of the benches' run time the six ramps
 (transistors and model) take 45 %, the residue gain and start-up benches 17 and 9 %, the
 model's FFT and code density 8 %, the memory bench 8 % and the CMFB phase bench 6 %.
+Two later clean-clone runs of the same benches (befcfb4 and c43e7ad, which changed only
+documents and the helper scripts) gave the same figures in 20 min 55 s and 27 min 9 s
+(162 and 208 CPU-minutes), so the machine's own speed moves the wall time by about a fifth.
 
 After power-up the first conversion at typical, two at slow and three at fast are lost, so
 the ramp discards three. A reset in mid-conversion loses only the conversion that it

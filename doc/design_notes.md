@@ -468,3 +468,9 @@ took 23 min 13 s of wall time and 180 minutes of CPU with nine jobs on eight cor
 minutes of benches and 2.9 of faults. Of the benches' run time the six ramps take 45 %, the
 residue gain bench 17 %, the start-up bench 9 %, the model's FFT 8 %, the memory bench 8 %,
 the CMFB phase bench 6 % and the comparator's offset runs 4 %.
+Later clean-clone runs of befcfb4 and c43e7ad gave the same figures in 20 min 55 s and
+27 min 9 s (162 and 208 CPU-minutes for the same simulations), so the wall time moves by
+about a fifth with the machine's speed; the margin under 30 minutes is that large and no
+larger. The cut that would hold on a slower machine is in the circuit: the three settling
+conversions that the ramp, memory and residue benches simulate come from the CMFB's
+start-up at fast.
