@@ -118,6 +118,7 @@ proc rect {layer x0 y0 x1 y1} {
 set pad 0.82
 set strap_end 1.14
 set skirt 2.9
+set skirt_half 1.2
 set via4_y 2.0
 set stub_end 2.86
 
@@ -134,15 +135,17 @@ set shielded([expr {$levels - 1}]) 0
 
 # Bottom-plate tracks
 # Each row orders its tracks from the side away from the feedback row to the side towards
-# it. The fine rows keep the small bits beside the left rows' vcm track and away from the
-# large ones, and the tracks spread over the channels to keep neighbours apart.
+# it. vcm tracks take the edges that face another row's bits and, in the fine rows, separate
+# the smallest bits from their neighbours. The tracks spread over the channels to keep
+# neighbours apart.
 set track_order {
     left {b9 b8 vcm}
-    fine {b0 b1 b4 b2 vcm b5 b3 b6 b7}
+    fine {b0 vcm b1 vcm b4 vcm b2 b5 b3 b6 b7}
     fbin {vcm fbout vcm}
     ring {vcm}
 }
-set track_span 4.2
+# The left rows stay narrower, so the two halves' b9 tracks keep apart at the centre line
+set track_span {left 4.0 fine 4.5 fbin 4.5 ring 0.0}
 for {set level 0} {$level < $levels} {incr level} {
     set kind [lindex $half_rows $level]
     set nets [dict get $track_order $kind]
@@ -153,7 +156,7 @@ for {set level 0} {$level < $levels} {incr level} {
     set count [llength $nets]
     for {set i 0} {$i < $count} {incr i} {
         set net [lindex $nets $i]
-        set offset [expr {$count > 1 ? $towards * $track_span * (2.0 * $i / ($count - 1) - 1) : 0.0}]
+        set offset [expr {$count > 1 ? $towards * [dict get $track_span $kind] * (2.0 * $i / ($count - 1) - 1) : 0.0}]
         set y [expr {[level_y $level] + $offset}]
         # The first vcm track takes the vcm units, a second one only shields
         if {![info exists track($level,$net)]} {
@@ -206,11 +209,13 @@ foreach side {p n} {
             box values ${x}um [expr {$sign * $y}]um ${x}um [expr {$sign * $y}]um
             getcell $unit_cell child 0 0
 
-            rect m5 [expr {$x - 1.6}] [expr {$y - $skirt}] [expr {$x + 1.6}] [expr {$y + $skirt}]
+            # The skirt is narrower than the plate, so neighbouring bottom plates face each
+            # other across 0.4 um only along the plate itself.
+            rect m5 [expr {$x - $skirt_half}] [expr {$y - $skirt}] [expr {$x + $skirt_half}] [expr {$y + $skirt}]
             # Neighbouring units with both plates on vcm share their Metal5, which shields the
             # tracks below from the top-plate exits running over the dummies.
             if {$top eq "vcm" && $col + 1 < $columns && [lindex $unit($level,[expr {$col + 1}]) 1] eq "vcm"} {
-                rect m5 [expr {$x + 1.6}] [expr {$y - $skirt}] [expr {$x + $pitch_x - 1.6}] [expr {$y + $skirt}]
+                rect m5 [expr {$x + $skirt_half}] [expr {$y - $skirt}] [expr {$x + $pitch_x - $skirt_half}] [expr {$y + $skirt}]
             }
 
             if {$top eq "vcm"} {
