@@ -40,7 +40,7 @@ x1 top bottom cdac_g16
 * reduced by both. CFD is reduced by the fine node's parasitic, so that the residue gain
 * is 8 and the fine node is 8/(3 x gain) of the whole top plate. Units left out of the
 * trim sit in the layout with both plates on vcm and do not appear here.
-* Trim counts, the same as the trim table of layout/cdac.tcl: CDum 6, CFD 12, Cfb 21.
+* Trim counts, the same as the trim table of layout/cdac.tcl: CDum 8, CFD 12, Cfb 21.
 * They are set on the extracted array with the front end's wire loads, in the whole converter
 * (residue and ramp benches).
 .subckt cdac_half left fine fbin fbout b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 vcm
@@ -54,9 +54,8 @@ xc5c left b9 cdac_g32
 xc4a left b8 cdac_g32
 xc4b left b8 cdac_g16
 
-* CDum, 6 of its 16 units
-xdla left vcm cdac_g4
-xdlb left vcm cdac_g2
+* CDum, 8 of its 16 units
+xdla left vcm cdac_g8
 
 * CC3 to CC0, 24 12 6 3 units
 xc3a fine b7 cdac_g16
@@ -79,8 +78,8 @@ xdfa fine vcm cdac_g8
 xdfb fine vcm cdac_g4
 
 * Cfb, 21 of its 24 units, top plate on the summing node
-* With this trim and the estimated wires the extracted array gives 7.888, 8.009 and 8.077 at
-* slow, typical and fast (residue bench in the CI run of b33400f).
+* With this trim and the estimated wires the extracted array gives 8.017 at typical (residue
+* bench at typical only, on the mirrored array; slow and fast not yet rerun).
 xfba fbin fbout cdac_g16
 xfbb fbin fbout cdac_g4
 xfbc fbin fbout cdac_unit
