@@ -278,6 +278,76 @@ TopMetal2 over the ring's Metal5). With the wires the trim moved from CDum 7, CF
 Cfb 21 to CDum 6, CFD 12 and Cfb 21. CFD loses four units for the fine wire (about 4.3
 units), and CDum one to centre the gain at typical.
 
+**Sides not alike.** The p rows sat inside the n rows, so the n nodes had other
+neighbours than their p partners, and the outer n rows bordered the ring. The array's bench
+read these totals at typical (`signoff sim signoff/cdac.toml cdac_ratio --corner typ`,
+extracted, before and after the change):
+
+| Node | p before (fF) | n before (fF) | p and n after (fF) |
+|---|---|---|---|
+| left | 1073.0 | 1072.8 | 1062.4 |
+| fine | 515.5 | 518.3 | 516.3 |
+| fbin | 172.8 | 174.3 | 156.7 |
+| fbout | 182.8 | 182.5 | 162.0 |
+
+The p half now lies above the centre line and the n half is drawn as its mirror image,
+buses included, so every capacitance of a p net has an equal one on its n partner and the
+two sides read the same to the last printed digit. Within a half the feedback row sits in
+the middle with a fine row and two left rows on either side, so CC5, CC4 and the fine groups
+share the centre of their half in both directions. Only single units stand off it (CF0, the
+third unit of CC0 and the odd unit of Cfb). The row cdac_sides holds the difference at 0.4
+fF or less, about half a CDum unit, because both sides share one trim. The left node's total
+above is with CDum 6, as before. With the trim below the ratio row reads 0.116 %, 0.106 %
+and 0.127 % at typical, slow and fast (0.165 % at typical before), and at most 0.400 % over
+five mismatch samples a corner (`signoff run signoff/cdac.toml`, extracted).
+
+**Bit-to-bit coupling through the tracks.** Every bottom-plate track ran the whole row at
+minimum spacing, so bn8 and bn9 coupled by 94.7 fF and bp4 and bp5 by 90.8 fF, against 19
+fF for CC0 itself. Each track now ends at its last unit, the tracks of a row spread into the
+channels beside it (0.9 um apart in the fine rows, where they were 0.41 um), and vcm tracks
+separate the three smallest bits and take the edges that face another row's bits. CC0 then
+couples to no other bit by more than 2.1 fF, and its bottom plate carries 36.5 fF of wiring
+where it carried 196 fF (extracted netlist of the runs above).
+
+**Coarse plates facing each other.** With the tracks apart, bp8 and bp9 still coupled by
+89.8 fF. It comes from the AAB pattern of CC5 and CC4, where every CC4 plate faces a CC5
+plate across 0.4 um of Metal5 along its 5.8 um skirt. The skirt beyond the plate is now 2.4
+um wide instead of 3.2 um, which leaves 70.0 fF, the largest coupling between two bit nets
+that the bench now prints. A coarser pattern would cut it further at some cost in matching.
+The bit settling benches were not rerun on this array.
+
+**Two b9 tracks at the centre line.** In the mirrored array the inner left rows put bp9 and
+bn9 0.84 um apart along the whole row, which coupled them by 11.5 fF. A vcm track on the
+centre line removed that but added 33 fF from bp9 to vcm. The left rows' tracks now spread
+over 4.0 um on either side of the row instead of 4.5 um, which leaves 4.9 fF.
+
+**Short drops.** A Metal4 drop that lands on a track beside its own via4 fell below
+Metal4's minimum area (M4.d, ten errors in Magic's check). Such a drop is now drawn at least
+0.76 um long.
+
+**Floating shields now show.** Each fine row now lies between a left row and the feedback
+row with a VCM shield on either side, so the shields carry the field between those rows. The
+planted fault that stops the dummy stubs short of the shields couples left and fbin to the
+fine node of their own side by about 4 fF, and the ratio row reads +2.7 % to +3.5 % over the
+corners and samples. The feedback trim fault reads -4.3 % to -4.5 %. Both come from
+`signoff run signoff/cdac.toml` on the extracted array.
+
+**Re-trim for the mirrored array.** The mirrored array has 10.5 fF less on the left node,
+so with CDum 6 the residue gain fell from 8.009 (the CI run of b33400f) to 7.922 at
+typical. Two more CDum units bring it to 8.017, so the trim is now CDum 8, CFD 12 and Cfb 21
+(`signoff sim signoff/sar_adc.toml residue --corner typ`, extracted array, schematic
+blocks). The fine node moved by less than 1 fF, so CFD stays. The front end's wire loads were left as they
+were, although the ports moved:
+
+| Port | Before, x (um) | After, x (um) | After, y (um) |
+|---|---|---|---|
+| left_p, left_n | -45, -53 | -30.6 | 1.9 to 65.0, mirrored for n |
+| fbin_p, fbin_n | -29, -37 | -22.6 | 31.4 to 35.4, mirrored for n |
+| fine_p, fine_n | 186, 194 | 186.0 | 21.6 to 45.3, mirrored for n |
+| fbout_p, fbout_n | -22.2, -20.6 | -7.6 | 34.2, mirrored for n |
+
+The array now spans x from -31.6 to 187.0 um and y from -80.3 to 80.3 um.
+
 ## Top-plate account and noise
 
 Each top-plate node's capacitance at typical, by block (`topplate_account`, extracted
