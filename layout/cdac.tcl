@@ -16,8 +16,8 @@ set feedback_half 12
 # The p half lies above the centre line and the n half is its mirror image below, so each
 # net sees exactly what its partner on the other side sees. Rows of a half, from the centre
 # line outwards: the feedback row sits in the middle with a fine row and two left rows on
-# either side, so every group of a half shares one centroid. Left-node and feedback rows
-# exit left, fine-node rows exit right.
+# either side, so CC5, CC4, Cfb and the fine groups of a half share one centroid. Left-node
+# and feedback rows exit left, fine-node rows exit right.
 set half_rows {left left fine fbin fine left left ring}
 set levels [llength $half_rows]
 set centre_level 3
