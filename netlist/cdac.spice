@@ -78,8 +78,8 @@ xdfa fine vcm cdac_g8
 xdfb fine vcm cdac_g4
 
 * Cfb, 21 of its 24 units, top plate on the summing node
-* With this trim and the estimated wires the extracted array gives 8.017 at typical (residue
-* bench at typical only, on the mirrored array; slow and fast not yet rerun).
+* With this trim and the estimated wires the extracted array gives 7.908 and 8.017 at slow
+* and typical (residue bench on the mirrored array; fast not yet rerun).
 xfba fbin fbout cdac_g16
 xfbb fbin fbout cdac_g4
 xfbc fbin fbout cdac_unit

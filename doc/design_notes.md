@@ -334,9 +334,10 @@ corners and samples. The feedback trim fault reads -4.3 % to -4.5 %. Both come f
 
 **Re-trim for the mirrored array.** The mirrored array has 10.5 fF less on the left node,
 so with CDum 6 the residue gain fell from 8.009 (the CI run of b33400f) to 7.922 at
-typical. Two more CDum units bring it to 8.017, so the trim is now CDum 8, CFD 12 and Cfb 21
-(`signoff sim signoff/sar_adc.toml residue --corner typ`, extracted array, schematic
-blocks). The fine node moved by less than 1 fF, so CFD stays. The front end's wire loads were left as they
+typical. Two more CDum units bring it to 8.017, so the trim is now CDum 8, CFD 12 and Cfb 21.
+At slow the gain then reads 7.908, where it read 7.888 before (`signoff sim
+signoff/sar_adc.toml residue --corner typ` and `--corner slow`, extracted array, schematic
+blocks). The fast corner was not rerun. The fine node moved by less than 1 fF, so CFD stays. The front end's wire loads were left as they
 were, although the ports moved:
 
 | Port | Before, x (um) | After, x (um) | After, y (um) |
