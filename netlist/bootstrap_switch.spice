@@ -23,7 +23,9 @@ xcb y x cap_cmim w=20u l=20u
 xcx x vss cap_cmim w=10u l=10u
 
 * charge phase: x to ground, y to the supply
-xmx x enb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; grounds x within the 25 ns off phase
+* xmx waits for the sense output, so x stays on the input until the gate has fallen. On
+* enb it would divide the input to ground through xmin during the sampling edge.
+xmx x off vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; grounds x within the 25 ns off phase
 xmy vdd g y y sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; tops y up to the supply; off while its gate follows y
 
 * track phase: y onto the gate, x onto the input

@@ -27,8 +27,9 @@ set num_threads=1
 tran 50p 700n
 
 * device terminals (drain gate source bulk) of every MOS in bootstrap_switch
+set nm = ( xi1n xi1p xi2n xi2p xmain xmx xmy xmp xmin xmpo xmpi xmgc xmgo xms xon1 xon2 xop1 xop2 xhelp )
 set dn = ( x1.enb x1.enb x1.enp x1.enp in x1.x vdd x1.y x1.x x1.y x1.pg x1.g x1.gm x1.g off off x1.on1 off top )
-set gn = ( en en x1.enb x1.enb x1.g x1.enb x1.g x1.pg x1.g x1.g x1.enp vdd x1.enb vdd x1.sn x1.enp x1.enp x1.sn x1.enb )
+set gn = ( en en x1.enb x1.enb x1.g off x1.g x1.pg x1.g x1.g x1.enp vdd x1.enb vdd x1.sn x1.enp x1.enp x1.sn x1.enb )
 set sn = ( vss vdd vss vdd top vss x1.y x1.g in x1.pg x1.x x1.gm vss x1.sn vss vss vdd x1.on1 in )
 set bn = ( vss vdd vss vdd vss vss x1.y x1.y vss x1.y vss vss vss vss vss vss vdd vdd vdd )
 set ty = ( 1 -1 1 -1 1 1 -1 -1 1 -1 1 1 1 1 1 1 -1 -1 -1 )
@@ -37,6 +38,10 @@ let max_vgs = 0
 let max_vgd = 0
 let max_vds = 0
 let max_vgb_nc = 0
+set at_vgs = none
+set at_vgd = none
+set at_vds = none
+set at_vgb = none
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19
   let vgs = v($gn[$k]) - v($sn[$k])
   let vgd = v($gn[$k]) - v($dn[$k])
@@ -44,15 +49,32 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19
   let vgb = v($gn[$k]) - v($bn[$k])
   let chan = (vgs * $ty[$k] gt 0.4) + (vgd * $ty[$k] gt 0.4)
   let nochan = chan eq 0
-  let max_vgs = max(max_vgs, vecmax(abs(vgs)))
-  let max_vgd = max(max_vgd, vecmax(abs(vgd)))
-  let max_vds = max(max_vds, vecmax(abs(vds)))
-  let max_vgb_nc = max(max_vgb_nc, vecmax(abs(vgb) * nochan))
+  let dev_vgs = vecmax(abs(vgs))
+  let dev_vgd = vecmax(abs(vgd))
+  let dev_vds = vecmax(abs(vds))
+  let dev_vgb = vecmax(abs(vgb) * nochan)
+  if dev_vgs > max_vgs
+    let max_vgs = dev_vgs
+    set at_vgs = $nm[$k]
+  end
+  if dev_vgd > max_vgd
+    let max_vgd = dev_vgd
+    set at_vgd = $nm[$k]
+  end
+  if dev_vds > max_vds
+    let max_vds = dev_vds
+    set at_vds = $nm[$k]
+  end
+  if dev_vgb > max_vgb_nc
+    let max_vgb_nc = dev_vgb
+    set at_vgb = $nm[$k]
+  end
 end
 echo "max_vgs_v = $&max_vgs"
 echo "max_vgd_v = $&max_vgd"
 echo "max_vds_v = $&max_vds"
 echo "max_vgb_nochannel_v = $&max_vgb_nc"
+echo "worst devices: Vgs $at_vgs, Vgd $at_vgd, Vds $at_vds, gate to bulk $at_vgb"
 
 * gate timing on the rising step (0.08 V to 1.0 V) at 240 ns
 let vgsmain = v(x1.g) - v(in)
@@ -75,6 +97,28 @@ echo "gate_fall_ns = $&fall_ns"
 echo "off_rise_ns = $&off_rise_ns"
 echo "off_fall_ns = $&off_fall_ns"
 echo "gate_at_off_v = $&g_at_off"
+
+* boost plate at the sampling instant, on the falling edges with the input at 1.0 V
+* (265 ns) and at 0.08 V (465 ns): where the gate falls through x plus 0.4 V, a
+* threshold of the sampling device with its bulk on x, and where it falls below 0.3 V
+let vgx = v(x1.g) - v(x1.x)
+let xin = v(x1.x) - v(in)
+meas tran x_samp_hi find v(x1.x) when vgx=0.4 fall=1 td=265n
+meas tran xin_samp_hi find xin when vgx=0.4 fall=1 td=265n
+meas tran xin_g03_hi find xin when v(x1.g)=0.3 fall=1 td=265n
+meas tran x_samp_lo find v(x1.x) when vgx=0.4 fall=1 td=465n
+meas tran xin_samp_lo find xin when vgx=0.4 fall=1 td=465n
+meas tran xin_g03_lo find xin when v(x1.g)=0.3 fall=1 td=465n
+let xin_hi = xin_samp_hi * 1e3
+let xin_lo = xin_samp_lo * 1e3
+let xin_g_hi = xin_g03_hi * 1e3
+let xin_g_lo = xin_g03_lo * 1e3
+echo "x_at_sampling_hi_v = $&x_samp_hi"
+echo "x_minus_in_at_sampling_hi_mv = $&xin_hi"
+echo "x_minus_in_gate_03_hi_mv = $&xin_g_hi"
+echo "x_at_sampling_lo_v = $&x_samp_lo"
+echo "x_minus_in_at_sampling_lo_mv = $&xin_lo"
+echo "x_minus_in_gate_03_lo_mv = $&xin_g_lo"
 
 * junction forward bias of the boost well (vdd above y)
 let fwd = vecmax(v(vdd) - v(x1.y))
