@@ -9,12 +9,11 @@ xi1p enb en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68
 xi2n enp enb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives the two 0.5 um track-phase gates and the NOR
 xi2p enp enb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the NMOS
 
-* main switch, about 190 Ohm at typical with the gate a supply above the input
-xmain in g out vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.76p ad=1.36p ps=4.76u pd=9.36u ; 4 um, 190 Ohm at typical; wider adds junction on the top plate
-
-* PMOS helper: the NMOS threshold rises with the input through the body effect, and the
-* PMOS conducts most at the top of the range, which flattens the on-resistance
-xhelp in enb out vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=0.76p ad=1.36p ps=4.76u pd=9.36u ; 4 um, as wide as the main switch, to bring the top of the range down to the middle
+* main switch, about 180 Ohm at typical with the gate a supply above the input
+* Its bulk is the boost plate x in the kit's isolated p-well, so Vgs and Vbs stay fixed
+* while tracking and the threshold does not follow the input.
+xmain in g out x sg13_lv_nmos w=4u l=0.13u ng=2 as=0.76p ad=1.36p ps=4.76u pd=9.36u ; 4 um, 180 Ohm at typical; wider adds junction on the top plate
+xiso x vdd vss isolbox w=5u l=5u ; nBuLay on vdd; 5 um leaves a 2.9 um p-well inside the ring for two 2 um fingers and their tap
 
 * boost capacitor, about twenty times the gate load, and the anchor on its bottom plate
 * The anchor keeps x near ground while the first charge leaves y at turn-on, before

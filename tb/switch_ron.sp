@@ -31,7 +31,8 @@ vac2 a2 0 dc 0.5
 vdd4 vdd4 0 {vdd}
 x4 a1 a2 vss vdd4 vss off4 bootstrap_switch
 
-.option method=gear reltol=1e-4 klu
+* No KLU here: with the isolated p-well's junctions its AC operating point fails at slow.
+.option method=gear reltol=1e-4
 .save v(in) v(top) v(left) v(fine) i(vac2)
 
 .control

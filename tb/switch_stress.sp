@@ -27,12 +27,12 @@ set num_threads=1
 tran 50p 700n
 
 * device terminals (drain gate source bulk) of every MOS in bootstrap_switch
-set nm = ( xi1n xi1p xi2n xi2p xmain xmx xmy xmp xmin xmpo xmpi xmgc xmgo xms xon1 xon2 xop1 xop2 xhelp )
-set dn = ( x1.enb x1.enb x1.enp x1.enp in x1.x vdd x1.y x1.x x1.y x1.pg x1.g x1.gm x1.g off off x1.on1 off top )
-set gn = ( en en x1.enb x1.enb x1.g off x1.g x1.pg x1.g x1.g x1.enp vdd x1.enb vdd x1.sn x1.enp x1.enp x1.sn x1.enb )
-set sn = ( vss vdd vss vdd top vss x1.y x1.g in x1.pg x1.x x1.gm vss x1.sn vss vss vdd x1.on1 in )
-set bn = ( vss vdd vss vdd vss vss x1.y x1.y vss x1.y vss vss vss vss vss vss vdd vdd vdd )
-set ty = ( 1 -1 1 -1 1 1 -1 -1 1 -1 1 1 1 1 1 1 -1 -1 -1 )
+set nm = ( xi1n xi1p xi2n xi2p xmain xmx xmy xmp xmin xmpo xmpi xmgc xmgo xms xon1 xon2 xop1 xop2 )
+set dn = ( x1.enb x1.enb x1.enp x1.enp in x1.x vdd x1.y x1.x x1.y x1.pg x1.g x1.gm x1.g off off x1.on1 off )
+set gn = ( en en x1.enb x1.enb x1.g off x1.g x1.pg x1.g x1.g x1.enp vdd x1.enb vdd x1.sn x1.enp x1.enp x1.sn )
+set sn = ( vss vdd vss vdd top vss x1.y x1.g in x1.pg x1.x x1.gm vss x1.sn vss vss vdd x1.on1 )
+set bn = ( vss vdd vss vdd x1.x vss x1.y x1.y vss x1.y vss vss vss vss vss vss vdd vdd )
+set ty = ( 1 -1 1 -1 1 1 -1 -1 1 -1 1 1 1 1 1 1 -1 -1 )
 
 let max_vgs = 0
 let max_vgd = 0
@@ -42,7 +42,7 @@ set at_vgs = none
 set at_vgd = none
 set at_vds = none
 set at_vgb = none
-foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
   let vgs = v($gn[$k]) - v($sn[$k])
   let vgd = v($gn[$k]) - v($dn[$k])
   let vds = v($dn[$k]) - v($sn[$k])
