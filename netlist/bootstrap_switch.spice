@@ -6,14 +6,17 @@
 * input inverters
 xi1n enb en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; input inverter, minimum load on the bridge
 xi1p enb en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the NMOS
-xi2n enp enb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives the two 0.5 um track-phase gates and the NOR
-xi2p enp enb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the NMOS
+xi2n enp enb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives xmpi, the NOR and the third inverter
+xi2p enp enb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; twice the NMOS
+xi3n dis enp vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives the 32 fF kick capacitor
+xi3p dis enp vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; twice the NMOS
 
-* main switch, about 180 Ohm at typical with the gate a supply above the input
+* main switch, about 175 Ohm at typical with the gate a supply above the input
 * Its bulk is the boost plate x in the kit's isolated p-well, so Vgs and Vbs stay fixed
-* while tracking and the threshold does not follow the input.
-xmain in g out x sg13_lv_nmos w=4u l=0.13u ng=2 as=0.76p ad=1.36p ps=4.76u pd=9.36u ; 4 um, 180 Ohm at typical; wider adds junction on the top plate
-xiso x vdd vss isolbox w=5u l=5u ; nBuLay on vdd; 5 um leaves a 2.9 um p-well inside the ring for two 2 um fingers and their tap
+* while tracking and the threshold does not follow the input. xmin shares the well, so
+* neither gate sits more than a threshold above its bulk once the channel is gone.
+xmain in g out x sg13_lv_nmos w=4u l=0.13u ng=2 as=0.76p ad=1.36p ps=4.76u pd=9.36u ; 4 um, 175 Ohm at typical; wider adds junction on the top plate
+xiso x vdd vss isolbox w=6u l=5u ; nBuLay on vdd; leaves a 3.9 um by 2.9 um p-well inside the ring for xmain's two 2 um fingers, xmin and the tap
 
 * boost capacitor, about twenty times the gate load, and the anchor on its bottom plate
 * The anchor keeps x near ground while the first charge leaves y at turn-on, before
@@ -25,20 +28,35 @@ xcx x vss cap_cmim w=10u l=10u
 * xmx waits for the sense output, so x stays on the input until the gate has fallen. On
 * enb it would divide the input to ground through xmin during the sampling edge.
 xmx x off vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; grounds x within the 25 ns off phase
-xmy vdd g y y sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; tops y up to the supply; off while its gate follows y
+xmy vdd g y y sg13_hv_pmos w=4u l=0.5u ng=2 as=0.76p ad=1.36p ps=4.76u pd=9.36u ; tops y up to the supply, 4 um so a cold ss device fills it within 20 ns of power-up
 
 * track phase: y onto the gate, x onto the input
-xmp y pg g y sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2 um, passes y onto the gate in well under 1 ns
-xmin x g in vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; ties x to the input, 1 um for a 600 fF plate
-xmpo y g pg y sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds pg at y while the gate is low, minimum
-xmpi pg enp x vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; pulls pg to x at turn-on, minimum
+* The three PMOS on y are thick oxide (rated at L of 0.5 um and more): until off grounds
+* x after turn-off, y stays a supply above the input while the gate is already low.
+xmp y pg g y sg13_hv_pmos w=6u l=0.5u ng=2 as=1.14p ad=2.04p ps=6.76u pd=13.36u ; 6 um, passes y onto the gate in about 1 ns; the gate side in the middle
+xmin x g in x sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; ties x to the input, 1 um for a 600 fF plate
+xmpo y g pg y sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds pg at y while the gate is low
+xmpc pg vdd pgc vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; cascode of xmpi, since pg reaches y, a supply above the input, before off grounds x
+xmpi pgc enp x vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; pulls pg to x at turn-on, 1 um in series with the cascode
+
+* turn-off kick: dis rises after xmpi is off and lifts pg by about 0.6 vdd, so xmp opens
+* before the discharge has drawn much of the boost capacitor down through it, and x stays
+* within about 30 mV of the input at the sampling instant. The discharge starts on enb, two
+* gate delays earlier, so the kick cannot lift the gate above its tracking level.
+xck pg dis cap_cmim w=4.4u l=4.4u ; about 32 fF, twice the 6 um thick-oxide gate on pg
 
 * gate discharge, cascoded so neither device sees the boosted gate
-xmgc g vdd gm vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; cascode of the discharge, its gate at vdd keeps Vds of xmgo under a supply
-xmgo gm enb vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; discharge, the gate falls in about 0.2 ns
+* The discharge current drops across xrg, which keeps Vds of xmgc under 1.6 V while the
+* gate is still a supply above a 1.0 V input; a cold ss cascode alone sits a threshold
+* and its overdrive below vdd, which leaves it up to 1.8 V.
+xrg g gr vss rppd w=1u l=5.8u ; about 1.5 kOhm, a 0.5 mA discharge drops 0.75 V
+xmgc gr vdd gm vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; cascode of the discharge, its gate at vdd keeps Vds of xmgo under a supply
+xmgo gm enb vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; discharge, the gate falls in about 0.2 ns
+xmgh gm enb vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds gm at vdd while tracking, so xmgc sees only the input; minimum
 
 * gate sense: NOR of en and the limited gate, with its threshold low on the gate input
 xms g vdd sn vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u ; limits the sensed gate to vdd less a threshold, minimum
+xmsh sn enb vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds sn at vdd while tracking, against the kick of off's fall; minimum
 xon1 off sn vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; strong on the gate input, so off waits until the gate is near 0.3 V
 xon2 off enp vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; en side of the NOR
 xop1 on1 enp vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; en side of the NOR

@@ -1,7 +1,8 @@
 bootstrap switch: on-resistance over the input range, off-state coupling, split-switch injection
 
 * supply ramp
-vdd vdd 0 pwl(0 0 20n {vdd})
+* The DC value serves only the AC operating point; the transient starts from 0 V.
+vdd vdd 0 dc {vdd} pwl(0 0 20n {vdd})
 vss vss 0 0
 
 * on-resistance: sampling switch on the top plate, 25 ns on in every 200 ns,
@@ -31,13 +32,14 @@ vac2 a2 0 dc 0.5
 vdd4 vdd4 0 {vdd}
 x4 a1 a2 vss vdd4 vss off4 bootstrap_switch
 
-* No KLU here: with the isolated p-well's junctions its AC operating point fails at slow.
 .option method=gear reltol=1e-4
 .save v(in) v(top) v(left) v(fine) i(vac2)
 
 .control
 set num_threads=1
-tran 50p 600n
+* Start from all nodes at 0 V with the supply: the operating point stalls at slow
+* in the isolated p-well's junction model.
+tran 50p 600n uic
 let vdrop = v(in) - v(top)
 meas tran d1 avg vdrop from=62n to=64.5n
 meas tran d2 avg vdrop from=262n to=264.5n
@@ -70,6 +72,8 @@ echo "split_inj_050_mv = $&inj2"
 echo "split_inj_055_mv = $&inj3"
 echo "split_inj_spread_mv = $&injspread"
 
+* The same junction model stalls this operating point at slow without a larger gmin.
+option gmin=1e-10
 ac lin 1 1meg 1meg
 let coff = abs(imag(i(vac2))) / (2 * pi * 1meg) * 1e15
 echo "coff_ff = $&coff"

@@ -20,29 +20,37 @@ xloadp offb off vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=
 
 .option method=gear reltol=1e-4 klu
 .save v(en) v(in) v(off) v(top) v(vdd) v(vss) v(x1.enb) v(x1.enp) v(x1.g) v(x1.gm) v(x1.on1)
-+ v(x1.pg) v(x1.sn) v(x1.x) v(x1.y)
++ v(x1.pg) v(x1.pgc) v(x1.sn) v(x1.x) v(x1.y) v(x1.dis) v(x1.gr) i(vdd)
 
 .control
 set num_threads=1
-tran 50p 700n
+* Start from all nodes at 0 V with the supply: the operating point stalls at slow
+* in the isolated p-well's junction model.
+tran 50p 700n uic
 
-* device terminals (drain gate source bulk) of every MOS in bootstrap_switch
-set nm = ( xi1n xi1p xi2n xi2p xmain xmx xmy xmp xmin xmpo xmpi xmgc xmgo xms xon1 xon2 xop1 xop2 )
-set dn = ( x1.enb x1.enb x1.enp x1.enp in x1.x vdd x1.y x1.x x1.y x1.pg x1.g x1.gm x1.g off off x1.on1 off )
-set gn = ( en en x1.enb x1.enb x1.g off x1.g x1.pg x1.g x1.g x1.enp vdd x1.enb vdd x1.sn x1.enp x1.enp x1.sn )
-set sn = ( vss vdd vss vdd top vss x1.y x1.g in x1.pg x1.x x1.gm vss x1.sn vss vss vdd x1.on1 )
-set bn = ( vss vdd vss vdd x1.x vss x1.y x1.y vss x1.y vss vss vss vss vss vss vdd vdd )
-set ty = ( 1 -1 1 -1 1 1 -1 -1 1 -1 1 1 1 1 1 1 -1 -1 )
+* device terminals (drain gate source bulk) of every MOS in bootstrap_switch, thin
+* oxide (hv 0) and thick oxide (hv 1)
+set nm = ( xi1n xi1p xi2n xi2p xi3n xi3p xmain xmx xmy xmp xmin xmpo xmpc xmpi xmgc xmgo xmgh xms xmsh xon1 xon2 xop1 xop2 )
+set dn = ( x1.enb x1.enb x1.enp x1.enp x1.dis x1.dis in x1.x vdd x1.y x1.x x1.y x1.pg x1.pgc x1.gr x1.gm x1.gm x1.g x1.sn off off x1.on1 off )
+set gn = ( en en x1.enb x1.enb x1.enp x1.enp x1.g off x1.g x1.pg x1.g x1.g vdd x1.enp vdd x1.enb x1.enb vdd x1.enb x1.sn x1.enp x1.enp x1.sn )
+set sn = ( vss vdd vss vdd vss vdd top vss x1.y x1.g in x1.pg x1.pgc x1.x x1.gm vss vdd x1.sn vdd vss vss vdd x1.on1 )
+set bn = ( vss vdd vss vdd vss vdd x1.x vss x1.y x1.y x1.x x1.y vss vss vss vss vdd vss vdd vss vss vdd vdd )
+set ty = ( 1 -1 1 -1 1 -1 1 1 -1 -1 1 -1 1 1 1 1 -1 1 -1 1 1 -1 -1 )
+set hv = ( 0 0 0 0 0 0 0 0 1 1 0 1 0 0 0 0 0 0 0 0 0 0 0 )
 
 let max_vgs = 0
 let max_vgd = 0
 let max_vds = 0
 let max_vgb_nc = 0
+let hv_vgs = 0
+let hv_vgd = 0
+let hv_vds = 0
+let hv_vgb = 0
 set at_vgs = none
 set at_vgd = none
 set at_vds = none
 set at_vgb = none
-foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23
   let vgs = v($gn[$k]) - v($sn[$k])
   let vgd = v($gn[$k]) - v($dn[$k])
   let vds = v($dn[$k]) - v($sn[$k])
@@ -53,28 +61,44 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
   let dev_vgd = vecmax(abs(vgd))
   let dev_vds = vecmax(abs(vds))
   let dev_vgb = vecmax(abs(vgb) * nochan)
-  if dev_vgs > max_vgs
-    let max_vgs = dev_vgs
-    set at_vgs = $nm[$k]
-  end
-  if dev_vgd > max_vgd
-    let max_vgd = dev_vgd
-    set at_vgd = $nm[$k]
-  end
-  if dev_vds > max_vds
-    let max_vds = dev_vds
-    set at_vds = $nm[$k]
-  end
-  if dev_vgb > max_vgb_nc
-    let max_vgb_nc = dev_vgb
-    set at_vgb = $nm[$k]
+  let thick = $hv[$k]
+  if thick > 0
+    let hv_vgs = max(hv_vgs, dev_vgs)
+    let hv_vgd = max(hv_vgd, dev_vgd)
+    let hv_vds = max(hv_vds, dev_vds)
+    let hv_vgb = max(hv_vgb, vecmax(abs(vgb)))
+  else
+    if dev_vgs > max_vgs
+      let max_vgs = dev_vgs
+      set at_vgs = $nm[$k]
+    end
+    if dev_vgd > max_vgd
+      let max_vgd = dev_vgd
+      set at_vgd = $nm[$k]
+    end
+    if dev_vds > max_vds
+      let max_vds = dev_vds
+      set at_vds = $nm[$k]
+    end
+    if dev_vgb > max_vgb_nc
+      let max_vgb_nc = dev_vgb
+      set at_vgb = $nm[$k]
+    end
   end
 end
+
+* thin oxide
 echo "max_vgs_v = $&max_vgs"
 echo "max_vgd_v = $&max_vgd"
 echo "max_vds_v = $&max_vds"
 echo "max_vgb_nochannel_v = $&max_vgb_nc"
 echo "worst devices: Vgs $at_vgs, Vgd $at_vgd, Vds $at_vds, gate to bulk $at_vgb"
+
+* thick oxide, gate to bulk at any time
+echo "hv_max_vgs_v = $&hv_vgs"
+echo "hv_max_vgd_v = $&hv_vgd"
+echo "hv_max_vds_v = $&hv_vds"
+echo "hv_max_vgb_v = $&hv_vgb"
 
 * gate timing on the rising step (0.08 V to 1.0 V) at 240 ns
 let vgsmain = v(x1.g) - v(in)
@@ -119,6 +143,12 @@ echo "x_minus_in_gate_03_hi_mv = $&xin_g_hi"
 echo "x_at_sampling_lo_v = $&x_samp_lo"
 echo "x_minus_in_at_sampling_lo_mv = $&xin_lo"
 echo "x_minus_in_gate_03_lo_mv = $&xin_g_lo"
+
+* supply power over one 200 ns period, the 5 MS/s rate, with the off load
+meas tran idd avg i(vdd) from=500n to=700n
+meas tran vdd_level find v(vdd) at=600n
+let power = -idd * vdd_level * 1e6
+echo "power_uw = $&power"
 
 * junction forward bias of the boost well (vdd above y)
 let fwd = vecmax(v(vdd) - v(x1.y))
