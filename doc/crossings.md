@@ -47,19 +47,29 @@ amplifier changes, and was not repeated. The array's own bench, `tb/cdac_ratio.s
 
 Columns are the corners in the order of the table above. A figure in bold misses its row.
 
-**Sampling switch** (`switch_ron`, `switch_stress`). The on-resistance spread and the
-stress rows are already listed as open at the locked corners, and the crossings show the
-same causes. The new fact is the drain-to-source stress of the gate-discharge cascode at
-the cold and low-supply corners (see below).
+**Sampling switch** (`switch_ron`, `switch_stress`). This table was run again on the
+switch of commit 1321e07, with its sampling device in the isolated p-well, the thick-oxide
+gate drive, the turn-off kick and the discharge resistor (see the design notes), as schematic
+runs of `signoff sim crossings/sar_adc.toml switch_ron switch_stress --corner CORNER --samples 0`.
+The switch benches load the switch with MIM capacitors and hold no array, so the notes on
+the array above do not apply to it. Every switch row is met at every crossing. Before these
+changes the same crossings read an on-resistance spread of 13 to 22 %, abs(Vds) up to
+1.68 V, abs(Vgd) up to 1.41 V and gate to bulk up to 1.39 V.
 
 | Figure | Row | slow | fast_hot_low | slow_hot_low | slow_mos_fast_passives | fast_mos_slow_passives |
 |---|---|---|---|---|---|---|
-| On-resistance, largest | 300 ohm | 237 | 227 | 265 | 244 | 196 |
-| On-resistance spread | 10 % | **17.2** | **21.9** | **13.2** | **17.8** | **18.9** |
-| abs(Vgs) | 1.32 V | 1.26 | 1.26 | 1.26 | 1.27 | **1.38** |
-| abs(Vgd) | 1.32 V | **1.33** | 1.29 | **1.33** | 1.31 | **1.41** |
-| abs(Vds) | 1.6 V | **1.68** | 1.56 | **1.63** | **1.66** | **1.62** |
-| Gate to bulk, no channel | 1.32 V | **1.38** | **1.39** | **1.35** | 1.31 | 1.30 |
+| On-resistance, largest | 300 ohm | 193 | 206 | 225 | 196 | 181 |
+| On-resistance spread | 10 % | 2.9 | 2.6 | 2.2 | 4.6 | 1.5 |
+| abs(Vgs), thin oxide | 1.32 V | 1.209 | 1.177 | 1.194 | 1.209 | 1.313 |
+| abs(Vgd), thin oxide | 1.32 V | 1.208 | 1.178 | 1.193 | 1.209 | 1.300 |
+| abs(Vds), thin oxide | 1.6 V | 1.559 | 1.404 | 1.490 | 1.556 | 1.443 |
+| Gate to bulk, no channel, thin oxide | 1.32 V | 1.140 | 1.172 | 1.140 | 1.140 | 1.290 |
+| Largest terminal voltage, thick oxide | 3.3 V | 1.77 | 1.70 | 1.77 | 1.75 | 1.80 |
+| Boost plate less input at sampling, 1.0 V input | | -26.6 mV | -24.1 mV | -25.6 mV | -33.0 mV | -17.7 mV |
+| Boost plate less input at sampling, 0.08 V input | | -17.3 mV | -18.4 mV | -18.0 mV | -22.8 mV | -16.4 mV |
+
+The sampling instant in the last two lines is where the falling gate crosses the boost
+plate plus 0.4 V.
 
 **Bottom-plate drivers** (`bit_settling`), error 5 ns after the bit moves, against the value
 at 15 ns.
@@ -156,20 +166,14 @@ keeps them off, so the outputs recover only through the 2.5 uA steering share. I
 in `signoff/pending` as `crossing_reset_recovery`. Proposed mend, not built: clamps with
 their wells on their sources, then a row at ss with bcs passives.
 
-**Gate-discharge cascode Vds.** abs(Vds) reaches 1.68 V at slow, 1.66 V at ss with fast
-passives, 1.63 V at ss hot and 1.62 V at ff with slow passives, against 1.6 V. A run that
-printed each device's terminals showed the device at slow: the cascode xmgc, whose source
-(gm) sits a cold ss threshold below vdd while the boosted gate node is near 2.1 V. The row
-switch_vds is held at fast only, so CI does not see this. Proposed mend: a minimum PMOS from
-vdd to gm, gate on enb, which holds gm at vdd while the switch tracks and leaves the cascode
-about the input voltage (1.0 V at most). The slow and cold case is now the
-row `switch_vds_slow`, which stands in `signoff/pending` until the mend lands, and the
-other crossings are listed there as `crossing_switch_stress`.
-
-The other switch stress misses (abs(Vgd) 1.33 V at slow and ss hot, 1.41 V at ff with slow
-passives; gate to bulk 1.38 V at slow and 1.39 V at fast_hot_low; abs(Vgs) 1.38 V at ff
-with slow passives) and the on-resistance spread (13 to 22 %) have the causes already listed
-in `signoff/pending` for the locked corners.
+**Gate-discharge cascode Vds.** The first crossings read abs(Vds) of 1.68 V at slow,
+1.66 V at ss with fast passives, 1.63 V at ss hot and 1.62 V at ff with slow passives. It
+was the cascode xmgc, whose source (gm) sits a cold ss threshold below vdd while the
+boosted gate is near 2.1 V. A PMOS that holds gm at vdd while the switch tracks cured the
+tracking phase but not the turn-off edge, where the discharge pulls gm down a threshold and
+an overdrive below vdd before the gate can follow. The discharge now runs through a
+1.5 kOhm resistor ahead of the cascode, and abs(Vds) reads 1.40 to 1.56 V at the crossings
+(table above). The attempts are in the design notes.
 
 **CC5 settling at ff, 85 C, 1.14 V.** The error reads 0.306 LSB against 0.25. The top plate
 does not approach its value from below as an RC would, it falls the whole time (335.51 mV at
