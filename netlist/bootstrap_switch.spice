@@ -8,7 +8,7 @@ xi1n enb en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.
 xi1p enb en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the NMOS
 xi2n enp enb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives xmpi, the NOR and the third inverter
 xi2p enp enb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; twice the NMOS
-xi3n dis enp vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives the 32 fF kick capacitor
+xi3n dis enp vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives the kick capacitor
 xi3p dis enp vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; twice the NMOS
 
 * main switch, about 175 Ohm at typical with the gate a supply above the input
@@ -34,16 +34,18 @@ xmy vdd g y y sg13_hv_pmos w=4u l=0.5u ng=2 as=0.76p ad=1.36p ps=4.76u pd=9.36u 
 * The three PMOS on y are thick oxide (rated at L of 0.5 um and more): until off grounds
 * x after turn-off, y stays a supply above the input while the gate is already low.
 xmp y pg g y sg13_hv_pmos w=6u l=0.5u ng=2 as=1.14p ad=2.04p ps=6.76u pd=13.36u ; 6 um, passes y onto the gate in about 1 ns; the gate side in the middle
-xmin x g in x sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; ties x to the input, 1 um for a 600 fF plate
+xmin x g in x sg13_lv_nmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u ; ties x to the input; narrow, so that at turn-on x does not run far ahead of the top plate and lift the gate more than a supply above it
 xmpo y g pg y sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds pg at y while the gate is low
-xmpc pg vdd pgc vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; cascode of xmpi, since pg reaches y, a supply above the input, before off grounds x
-xmpi pgc enp x vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; pulls pg to x at turn-on, 1 um in series with the cascode
+xmpc pg vdd pgc vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; cascode of xmpi, since pg reaches y, a supply above the input, before off grounds x
+xmpi pgc enp x vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; pulls pg to x at turn-on, as wide as the cascode
 
-* turn-off kick: dis rises after xmpi is off and lifts pg by about 0.6 vdd, so xmp opens
-* before the discharge has drawn much of the boost capacitor down through it, and x stays
-* within about 30 mV of the input at the sampling instant. The discharge starts on enb, two
-* gate delays earlier, so the kick cannot lift the gate above its tracking level.
-xck pg dis cap_cmim w=4.4u l=4.4u ; about 32 fF, twice the 6 um thick-oxide gate on pg
+* turn-off kick: dis rises after xmpi is off and lifts pg, so xmp opens early in the
+* discharge and pg no longer dips below ground at a low input, which would stress xmpc.
+* The discharge starts on enb, two gate delays earlier, so the kick cannot lift the gate
+* above its tracking level. In the split switch pg follows the top plate through xmin,
+* xmpi and xmpc, which conduct weakly near 0.6 V at slow, so a larger capacitor here adds
+* a slow tail to every bit's settling.
+xck pg dis cap_cmim w=1.8u l=1.8u ; about 6 fF against about 17 fF on pg, a 0.25 V kick
 
 * gate discharge, cascoded so neither device sees the boosted gate
 * The discharge current drops across xrg, which keeps Vds of xmgc under 1.6 V while the

@@ -29,7 +29,20 @@ xadc vinp vinn clk samp split amp cmp_en
 + cmp vref vcm ibias vdd 0 sar_adc
 
 .option method=gear reltol=1e-4 klu
-.save v(xadc.fine_p) v(xadc.fine_n) v(lsb_level)
+.save v(xadc.fine_p) v(xadc.fine_n) v(lsb_level) v(xadc.xcmp.cs1)
+
+* static current of every device on the top plates, for the drift after a bit moves
+* Each is the current into the device at its top-plate terminal. Capacitive currents are
+* not in these device figures.
+.save @n.xadc.xsamp_p.xmain.nsg13_lv_nmos[ise] @n.xadc.xsamp_n.xmain.nsg13_lv_nmos[ise]
++ @n.xadc.xsplit_p.xmain.nsg13_lv_nmos[ige] @n.xadc.xsplit_p.xmain.nsg13_lv_nmos[ibe]
++ @n.xadc.xsplit_n.xmain.nsg13_lv_nmos[ige] @n.xadc.xsplit_n.xmain.nsg13_lv_nmos[ibe]
++ @n.xadc.xsplit_p.xmin.nsg13_lv_nmos[ise] @n.xadc.xsplit_n.xmin.nsg13_lv_nmos[ise]
++ @n.xadc.xamp.xsw1pn.nsg13_lv_nmos[ide] @n.xadc.xamp.xsw1pp.nsg13_lv_pmos[ide]
++ @n.xadc.xamp.xsw1nn.nsg13_lv_nmos[ide] @n.xadc.xamp.xsw1np.nsg13_lv_pmos[ide]
++ @n.xadc.xamp.xsw2nn.nsg13_lv_nmos[ise] @n.xadc.xamp.xsw2np.nsg13_lv_pmos[ise]
++ @n.xadc.xamp.xsw2pn.nsg13_lv_nmos[ise] @n.xadc.xamp.xsw2pp.nsg13_lv_pmos[ise]
++ @n.xadc.xcmp.xin1_p.nsg13_lv_pmos[ige] @n.xadc.xcmp.xin1_n.nsg13_lv_pmos[ige]
 
 .control
 set num_threads=1
@@ -60,5 +73,36 @@ echo "bit_settle_cc5_lsb = $&bit_settle_cc5_lsb"
 echo "bit_settle_cc4_lsb = $&bit_settle_cc4_lsb"
 echo "input_drift_cc5_mv = $&drift_cc5_mv"
 echo "input_drift_cc4_mv = $&drift_cc4_mv"
+
+* top-plate currents while CC5's step drifts, 115 to 135 ns, in nA
+meas tran fine_p_settled find v(xadc.fine_p) at=115n
+meas tran fine_p_late find v(xadc.fine_p) at=135n
+meas tran fine_n_settled find v(xadc.fine_n) at=115n
+meas tran fine_n_late find v(xadc.fine_n) at=135n
+meas tran tail_settled find v(xadc.xcmp.cs1) at=115n
+meas tran tail_late find v(xadc.xcmp.cs1) at=135n
+let drift_p_mv = 1000 * (fine_p_late - fine_p_settled)
+let drift_n_mv = 1000 * (fine_n_late - fine_n_settled)
+let drift_tail_mv = 1000 * (tail_late - tail_settled)
+echo "drift_fine_p_mv = $&drift_p_mv"
+echo "drift_fine_n_mv = $&drift_n_mv"
+echo "drift_cmp_tail_mv = $&drift_tail_mv"
+let i_samp_p = @n.xadc.xsamp_p.xmain.nsg13_lv_nmos[ise]
+let i_samp_n = @n.xadc.xsamp_n.xmain.nsg13_lv_nmos[ise]
+let i_split_p = 0 - @n.xadc.xsplit_p.xmain.nsg13_lv_nmos[ige] - @n.xadc.xsplit_p.xmain.nsg13_lv_nmos[ibe]
+let i_split_n = 0 - @n.xadc.xsplit_n.xmain.nsg13_lv_nmos[ige] - @n.xadc.xsplit_n.xmain.nsg13_lv_nmos[ibe]
+let i_splitx_p = @n.xadc.xsplit_p.xmin.nsg13_lv_nmos[ise]
+let i_splitx_n = @n.xadc.xsplit_n.xmin.nsg13_lv_nmos[ise]
+let i_sw1_p = @n.xadc.xamp.xsw1pn.nsg13_lv_nmos[ide] + @n.xadc.xamp.xsw1pp.nsg13_lv_pmos[ide]
+let i_sw1_n = @n.xadc.xamp.xsw1nn.nsg13_lv_nmos[ide] + @n.xadc.xamp.xsw1np.nsg13_lv_pmos[ide]
+let i_sw2_p = @n.xadc.xamp.xsw2nn.nsg13_lv_nmos[ise] + @n.xadc.xamp.xsw2np.nsg13_lv_pmos[ise]
+let i_sw2_n = @n.xadc.xamp.xsw2pn.nsg13_lv_nmos[ise] + @n.xadc.xamp.xsw2pp.nsg13_lv_pmos[ise]
+let i_cmp_p = @n.xadc.xcmp.xin1_p.nsg13_lv_pmos[ige]
+let i_cmp_n = @n.xadc.xcmp.xin1_n.nsg13_lv_pmos[ige]
+foreach dev samp_p samp_n split_p split_n splitx_p splitx_n sw1_p sw1_n sw2_p sw2_n cmp_p cmp_n
+  meas tran cur_$dev avg i_$dev from=115n to=135n
+  let cur_na = cur_$dev * 1e9
+  echo "topplate_na_$dev = $&cur_na"
+end
 .endc
 .end

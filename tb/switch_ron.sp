@@ -1,8 +1,7 @@
 bootstrap switch: on-resistance over the input range, off-state coupling, split-switch injection
 
 * supply ramp
-* The DC value serves only the AC operating point; the transient starts from 0 V.
-vdd vdd 0 dc {vdd} pwl(0 0 20n {vdd})
+vdd vdd 0 pwl(0 0 20n {vdd})
 vss vss 0 0
 
 * on-resistance: sampling switch on the top plate, 25 ns on in every 200 ns,
@@ -27,7 +26,8 @@ xcleft left vss cap_cmim w=25.8u l=25.8u
 xcfine fine vss cap_cmim w=18.2u l=18.2u
 
 * off-state coupling between the two sides, both held at 0.5 V
-vac1 a1 0 dc 0.5 ac 1
+* a 10 mV/ns ramp on one side at 500 ns; the current it couples through is read on the other
+vac1 a1 0 pwl(0 0.5 500n 0.5 510n 0.6)
 vac2 a2 0 dc 0.5
 vdd4 vdd4 0 {vdd}
 x4 a1 a2 vss vdd4 vss off4 bootstrap_switch
@@ -72,10 +72,10 @@ echo "split_inj_050_mv = $&inj2"
 echo "split_inj_055_mv = $&inj3"
 echo "split_inj_spread_mv = $&injspread"
 
-* The same junction model stalls this operating point at slow without a larger gmin.
-option gmin=1e-10
-ac lin 1 1meg 1meg
-let coff = abs(imag(i(vac2))) / (2 * pi * 1meg) * 1e15
+* off-state coupling: current during the ramp less the leakage before it, over the slope
+meas tran i_ramp avg i(vac2) from=502n to=509n
+meas tran i_still avg i(vac2) from=490n to=499n
+let coff = abs(i_ramp - i_still) / 1e7 * 1e15
 echo "coff_ff = $&coff"
 .endc
 .end
