@@ -48,25 +48,25 @@ amplifier changes, and was not repeated. The array's own bench, `tb/cdac_ratio.s
 Columns are the corners in the order of the table above. A figure in bold misses its row.
 
 **Sampling switch** (`switch_ron`, `switch_stress`). This table was run again on the
-switch of commit 1321e07, with its sampling device in the isolated p-well, the thick-oxide
+switch of commit 086f857, with its sampling device in the isolated p-well, the thick-oxide
 gate drive, the turn-off kick and the discharge resistor (see the design notes), as schematic
 runs of `signoff sim crossings/sar_adc.toml switch_ron switch_stress --corner CORNER --samples 0`.
 The switch benches load the switch with MIM capacitors and hold no array, so the notes on
-the array above do not apply to it. Every switch row is met at every crossing. Before these
-changes the same crossings read an on-resistance spread of 13 to 22 %, abs(Vds) up to
+the array above do not apply to them. Every switch row is met at every crossing. Before
+these changes the same crossings read an on-resistance spread of 13 to 22 %, abs(Vds) up to
 1.68 V, abs(Vgd) up to 1.41 V and gate to bulk up to 1.39 V.
 
 | Figure | Row | slow | fast_hot_low | slow_hot_low | slow_mos_fast_passives | fast_mos_slow_passives |
 |---|---|---|---|---|---|---|
-| On-resistance, largest | 300 ohm | 193 | 206 | 225 | 196 | 181 |
-| On-resistance spread | 10 % | 2.9 | 2.6 | 2.2 | 4.6 | 1.5 |
-| abs(Vgs), thin oxide | 1.32 V | 1.209 | 1.177 | 1.194 | 1.209 | 1.313 |
-| abs(Vgd), thin oxide | 1.32 V | 1.208 | 1.178 | 1.193 | 1.209 | 1.300 |
-| abs(Vds), thin oxide | 1.6 V | 1.559 | 1.404 | 1.490 | 1.556 | 1.443 |
-| Gate to bulk, no channel, thin oxide | 1.32 V | 1.140 | 1.172 | 1.140 | 1.140 | 1.290 |
-| Largest terminal voltage, thick oxide | 3.3 V | 1.77 | 1.70 | 1.77 | 1.75 | 1.80 |
-| Boost plate less input at sampling, 1.0 V input | | -26.6 mV | -24.1 mV | -25.6 mV | -33.0 mV | -17.7 mV |
-| Boost plate less input at sampling, 0.08 V input | | -17.3 mV | -18.4 mV | -18.0 mV | -22.8 mV | -16.4 mV |
+| On-resistance, largest | 300 ohm | 192 | 206 | 225 | 195 | 181 |
+| On-resistance spread | 10 % | 2.3 | 2.4 | 1.9 | 3.9 | 1.4 |
+| abs(Vgs), thin oxide | 1.32 V | 1.205 | 1.180 | 1.190 | 1.205 | 1.299 |
+| abs(Vgd), thin oxide | 1.32 V | 1.205 | 1.175 | 1.190 | 1.205 | 1.296 |
+| abs(Vds), thin oxide | 1.6 V | 1.564 | 1.414 | 1.500 | 1.562 | 1.454 |
+| Gate to bulk, no channel, thin oxide | 1.32 V | 1.142 | 1.171 | 1.190 | 1.143 | 1.289 |
+| Largest terminal voltage, thick oxide | 3.3 V | 1.70 | 1.56 | 1.68 | 1.67 | 1.67 |
+| Boost plate less input at sampling, 1.0 V input | | -40.6 mV | -48.4 mV | -41.3 mV | -48.9 mV | -44.5 mV |
+| Boost plate less input at sampling, 0.08 V input | | -39.6 mV | -60.7 mV | -43.3 mV | -48.0 mV | -66.9 mV |
 
 The sampling instant in the last two lines is where the falling gate crosses the boost
 plate plus 0.4 V.
@@ -172,7 +172,7 @@ was the cascode xmgc, whose source (gm) sits a cold ss threshold below vdd while
 boosted gate is near 2.1 V. A PMOS that holds gm at vdd while the switch tracks cured the
 tracking phase but not the turn-off edge, where the discharge pulls gm down a threshold and
 an overdrive below vdd before the gate can follow. The discharge now runs through a
-1.5 kOhm resistor ahead of the cascode, and abs(Vds) reads 1.40 to 1.56 V at the crossings
+1.5 kOhm resistor ahead of the cascode, and abs(Vds) reads 1.41 to 1.56 V at the crossings
 (table above). The attempts are in the design notes.
 
 **CC5 settling at ff, 85 C, 1.14 V.** The error reads 0.306 LSB against 0.25. The top plate

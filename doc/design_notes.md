@@ -97,26 +97,121 @@ the slow phase margin 81.61 and 81.42 deg.
 
 ## Bootstrapped switch
 
+The switch is the classic bootstrapped NMOS. During the off phase the boost capacitor
+(xcb, about 600 fF) is charged to vdd between y and its bottom plate x. When en rises, xmpi
+pulls pg down, xmp connects y to the gate g, and xmin ties x to the input, so the gate
+sits a supply above the input. The sampling device xmain and xmin sit in the kit's
+isolated p-well (isolbox) with their bulk on x, so Vgs and Vbs of xmain are fixed while it
+tracks. The NOR of en and the limited gate (xms, xon1, xop2) gives the sense output off,
+which is high once the gate is below about 0.3 V. The off output grounds x through xmx,
+starts the comparator's preamplifier (pre_en) and releases SW1 and SW2 (split_off).
+
+At turn-off the discharge starts on enb through a 1.5 kOhm resistor (xrg), the cascode
+xmgc and xmgo. Two gate delays later the third inverter (dis) kicks pg up through a 6 fF
+capacitor, so xmp opens early. Until off grounds x, y stays a supply above the input while
+the gate is already low, so the three PMOS on y (xmy, xmp, xmpo) are thick oxide and xmpi
+is cascoded by xmpc.
+
+| Figure (schematic, commit 086f857) | typ | slow | fast |
+|---|---|---|---|
+| On-resistance, 0.08 / 0.5 / 0.92 V | 172 / 173 / 176 Ohm | 188 / 188 / 192 Ohm | 180 / 181 / 183 Ohm |
+| On-resistance spread | 2.5 % | 2.3 % | 1.7 % |
+| Largest abs(Vgs) / abs(Vgd) / abs(Vds), thin oxide | 1.249 / 1.249 / 1.498 V | 1.205 / 1.205 / 1.564 V | 1.303 / 1.295 / 1.468 V |
+| Gate to bulk without a channel, thin oxide | 1.249 V | 1.142 V | 1.288 V |
+| Largest terminal voltage, thick oxide | 1.67 V | 1.70 V | 1.64 V |
+| x less the input at sampling, 1.0 / 0.08 V input | -47 / -54 mV | -41 / -40 mV | -55 / -79 mV |
+| Pedestal, 1.0 / 0.08 V input | -4.1 / -2.6 mV | -3.5 / -2.1 mV | -4.9 / -3.1 mV |
+| Gate boost, 95 % | 1.8 ns | 2.6 ns | 1.4 ns |
+| Supply power at 5 MS/s, one switch | 0.88 uW | 0.77 uW | 1.05 uW |
+
+These come from `switch_stress` and `switch_ron` at the three corners. The sampling instant
+is where the falling gate crosses x plus 0.4 V, a threshold of xmain with its bulk on x.
+The crossings are in `doc/crossings.md`. The thick-oxide rows hold xmy, xmp and xmpo to
+3.3 V, the VGS maximum that the kit's SG13G2 Process Specification gives for its HV-PMOS at
+L of 0.5 um and more (section 2.5), which is why they are 0.5 um long. That document states
+the maximum at 27 C, and the rows apply it at every corner.
+
 **Slow transient runs.** The first switch protected every internal node with a latch and
 had 50 devices. Four of them made a quarter of the converter's devices and many of its
-short time steps. The switch is now the classic circuit with a cascoded gate discharge, an
-anchor capacitor on the boost capacitor's bottom plate and a NOR gate sense, 19 devices.
+short time steps. The switch became the classic circuit with a cascoded gate discharge, an
+anchor capacitor on x and a NOR gate sense, and now has 23 MOS.
 
-**On-resistance spread.** The NMOS threshold rises with the input through the body
-effect, so with a 300 fF boost capacitor the on-resistance rose from 203 to 274 Ohm across
-the range at typical (``switch_ron``, 35 %). A 4 um PMOS helper and a 600 fF boost
-capacitor bring it to 182 to 206 Ohm, 13 %, still above the 10 % budget.
+**On-resistance spread.** The NMOS threshold rose with the input through the body effect,
+and the on-resistance rose from 203 to 274 Ohm across the range at typical (35 %). A 4 um
+PMOS helper and a 600 fF boost capacitor brought it to 13 % at typical, 17 % at slow and
+19 % at fast. With xmain's bulk on x alone the spread fell to 2.1 % at typical without the
+helper, whose p+ junction also left the top plate. The pedestal grew from -1.5 / -1.2 mV to
+-4.1 / -2.6 mV at typical, because x now falls after the sampling instant and takes xmain's
+drain junction on the top plate with it. The difference between the two inputs is linear in
+the input.
 
-**Stress at fast.** Edges kick the internal nodes 60 to 150 mV past the rails, so
-abs(Vgs) and abs(Vgd) reach 1.39 and 1.41 V at fast, against 1.32 V (``switch_stress``).
-A 6 fF capacitor on the gate-sense node helped only a little. This row is still open.
+**The isolated well.** The isolbox is 6 um by 5 um. The kit's ring takes 1.05 um on each
+side, which leaves a 3.9 um by 2.9 um p-well for xmain's two 2 um fingers, xmin and the tap.
+Its n-buried layer is on vdd, above x at every input. xmin joined xmain in the well because
+its gate sat 1.32 V above a grounded bulk at slow with a 1.0 V input once x stayed on the
+input through the sampling edge.
 
-**Discharge cascode stressed when cold.** The crossings (`doc/crossings.md`) showed
-abs(Vds) of 1.62 to 1.68 V at the slow and cold corner and three other crossings, which
-the stress row at fast cannot see. It is the gate-discharge cascode xmgc: its source sits a
-cold ss threshold below vdd while the boosted gate is near 2.1 V. A minimum PMOS that holds
-that node at vdd while the switch is on is the proposed mend. It is not built, and the
-new row `switch_vds_slow` stands open.
+**The boost plate left the input at the sampling instant.** With xmx on enb, x fell toward
+ground while xmin still tied it to the input, so at the instant the gate crossed x plus
+0.4 V, x was 0.81 to 1.13 V below a 1.0 V input. Driving xmx from off left it 0.39 to 0.88 V
+below, because the discharge drew the boost capacitor down through xmp, which stayed on
+while its floating gate pg followed the falling gate. The kick on pg opens xmp early in the
+discharge. With 32 fF the plate stayed within 17 to 27 mV of the input, with 12 fF within
+34 to 58 mV, and without it pg dipped 0.27 V below ground at a low input and xmpc reached
+1.51 V. The capacitor is now 6 fF (40 to 79 mV), because of the tail below.
+
+**The kick loads the top plate through the split switch.** While the split switch tracks,
+pg follows the top plate through xmin, xmpi and xmpc, and these conduct only weakly near
+0.6 V at slow. A bit's step then charges the kick capacitor late. In a two-switch test
+(sampling and split switch on 1 pF and 0.5 pF, a 167 mV step from 0.5 V, slow) the fine node
+moved -0.03 mV from 5 to 15 ns after the step with the old switch, -0.17 mV with 12 fF and
+-0.09 mV with 6 fF. In `bit_settling` at slow, 12 fF read 0.216 LSB on CC5 against 0.093 LSB
+with the old switch (row limit 0.25). The 6 fF switch was not run in `bit_settling`,
+because that bench's run count for this work was used up.
+
+**Discharge cascode stressed at turn-off.** The crossings showed abs(Vds) of 1.62 to
+1.68 V on xmgc at slow and three other crossings. While the switch tracks, gm sat a cold ss
+threshold below vdd and the gate near 2.1 V. A PMOS holding gm at vdd (xmgh) cures the
+tracking phase, but at turn-off xmgo pulls gm down a threshold and an overdrive below vdd
+before the gate can follow. The attempts, at slow: xmgh with xmgc 4 um and xmgo 1.5 um,
+1.662 V; the same with the 32 fF kick, 1.800 V, because the kick lifts the gate just before
+the discharge; the resistor xrg ahead of the cascode, 1.559 V, which drops the discharge
+current (about 0.5 mA, 0.75 V) while the gate is still high. The discharge then starts on
+enb, before the kick.
+
+**Edges past the rails.** At fast, abs(Vgs) read 1.39 V on xms and xop2, whose gate node sn
+was kicked 0.12 V below ground when off fell at turn-on. A minimum PMOS (xmsh) now holds sn
+at vdd while the switch tracks, which also keeps xms at the input voltage. At fast with slow
+passives xmain read 1.327 V from gate to top plate at turn-on, because x ran 0.15 V ahead of
+the lagging top plate. xmin went from 1 um to 0.6 um (1.299 V), which slowed the gate boost
+from 1.1 to 1.6 ns at that crossing.
+
+**Operating points at cold.** The isolbox junction model stalls ngspice's operating point at
+-20 C, in the transient and in the AC analysis, with and without KLU. Both switch benches
+now start the transient from every node at 0 V with the supply (uic), and `switch_ron` reads
+the off-state coupling from a 10 mV/ns ramp instead of an AC analysis. Both methods read
+less than 1e-5 fF, since the discharged gate shields the two sides. The converter's benches start from an operating point and include four
+isolboxes, so the ramp and the other converter decks at slow may meet the same stall. They
+were not run with this switch.
+
+**Top-plate drift at ff, 85 C and 1.14 V.** `bit_settling` now prints the static current of
+each device on the top plates from 115 to 135 ns, after CC5 has moved. At fast_hot_low the
+off sampling switch carries 1.7 pA (p) and 0.4 pA (n), so it does not carry the drift from
+the input. The largest terms are the open SW1 (18.7 and 24.5 nA out of the left nodes) and
+SW2 (15.0 and 19.7 nA into the fine nodes), which nearly cancel on each side, and the split
+switch's xmin (3.2 and 5.9 nA). The sums, 0.06 nA out of the p side and 1.4 nA into the n side, cannot make the
+drift of 0.15 mV (p) and 0.50 mV (n) over 20 ns, which on about 1.7 pF takes 13 and 42 nA.
+The drift is therefore capacitive or comes from nodes off the top plate, and the bench
+reads a real drift of the converter. In the two-switch test at this corner, the old
+switches alone drifted -0.14 mV (p side) over the same 20 ns and the 6 fF switches
+-0.016 mV, most likely because the junctions of the on split switch now sit on x instead of
+the substrate.
+
+| bit_settling at fast_hot_low (schematic switch) | old switch (a17688a) | new switch, 12 fF kick |
+|---|---|---|
+| CC5 / CC4 settling | 0.307 / 0.160 LSB | 0.285 / 0.180 LSB |
+| Drift after CC5, differential | 0.39 mV | 0.35 mV |
+| CC5 step | 335.5 mV | 331.4 mV |
 
 **Switches never boosted after power-up.** The bit-settling bench first enabled the split
 switch during the supply ramp. Its boost capacitor had never seen an off phase, so the
