@@ -191,8 +191,8 @@ from 1.1 to 1.6 ns at that crossing.
 now start the transient from every node at 0 V with the supply (uic), and `switch_ron` reads
 the off-state coupling from a 10 mV/ns ramp instead of an AC analysis. Both methods read
 less than 1e-5 fF, since the discharged gate shields the two sides. The converter's benches start from an operating point and include four
-isolboxes, so the ramp and the other converter decks at slow may meet the same stall. They
-were not run with this switch.
+isolboxes. `bit_settling` at slow converged there (by gmin stepping, with the 12 fF switch);
+the ramp and the other converter decks were not run with this switch.
 
 **Top-plate drift at ff, 85 C and 1.14 V.** `bit_settling` now prints the static current of
 each device on the top plates from 115 to 135 ns, after CC5 has moved. At fast_hot_low the
