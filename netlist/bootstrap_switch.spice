@@ -53,7 +53,7 @@ xck pg dis cap_cmim w=1.8u l=1.8u ; about 6 fF against about 17 fF on pg, a 0.25
 * and its overdrive below vdd, which leaves it up to 1.8 V.
 xrg g gr vss rppd w=1u l=5.8u ; about 1.5 kOhm, a 0.5 mA discharge drops 0.75 V
 xmgc gr vdd gm vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; cascode of the discharge, its gate at vdd keeps Vds of xmgo under a supply
-xmgo gm enb vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; discharge, the gate falls in about 0.2 ns
+xmgo gm enb vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; discharge, the gate falls in 0.23 to 0.34 ns
 xmgh gm enb vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds gm at vdd while tracking, so xmgc sees only the input; minimum
 
 * gate sense: NOR of en and the limited gate, with its threshold low on the gate input
