@@ -26,17 +26,20 @@ xcleft left vss cap_cmim w=25.8u l=25.8u
 xcfine fine vss cap_cmim w=18.2u l=18.2u
 
 * off-state coupling between the two sides, both held at 0.5 V
-vac1 a1 0 dc 0.5 ac 1
+* a 10 mV/ns ramp on one side at 500 ns; the current it couples through is read on the other
+vac1 a1 0 pwl(0 0.5 500n 0.5 510n 0.6)
 vac2 a2 0 dc 0.5
 vdd4 vdd4 0 {vdd}
 x4 a1 a2 vss vdd4 vss off4 bootstrap_switch
 
-.option method=gear reltol=1e-4 klu
+.option method=gear reltol=1e-4
 .save v(in) v(top) v(left) v(fine) i(vac2)
 
 .control
 set num_threads=1
-tran 50p 600n
+* Start from all nodes at 0 V with the supply: the operating point stalls at slow
+* in the isolated p-well's junction model.
+tran 50p 600n uic
 let vdrop = v(in) - v(top)
 meas tran d1 avg vdrop from=62n to=64.5n
 meas tran d2 avg vdrop from=262n to=264.5n
@@ -69,8 +72,10 @@ echo "split_inj_050_mv = $&inj2"
 echo "split_inj_055_mv = $&inj3"
 echo "split_inj_spread_mv = $&injspread"
 
-ac lin 1 1meg 1meg
-let coff = abs(imag(i(vac2))) / (2 * pi * 1meg) * 1e15
+* off-state coupling: current during the ramp less the leakage before it, over the slope
+meas tran i_ramp avg i(vac2) from=502n to=509n
+meas tran i_still avg i(vac2) from=490n to=499n
+let coff = abs(i_ramp - i_still) / 1e7 * 1e15
 echo "coff_ff = $&coff"
 .endc
 .end
