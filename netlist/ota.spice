@@ -33,10 +33,10 @@ xmdcb vdd pb vdd vdd sg13_lv_pmos w=30u l=5u ng=6 as=7.2p ad=5.7p ps=42.88u pd=3
 
 * input stage
 xmt tail pb vdd vdd sg13_lv_pmos w=192u l=1u ng=32 as=38.28p ad=36.48p ps=216.8u pd=204.2u ; 40 uA; wide, so it saturates within the 0.16 V left at slow, and 1 um long, so its current barely follows the input common mode
-xm1 d1n fbin_p tail tail sg13_lv_pmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u ; weak inversion at 20 uA; 20 um2 for the offset budget; n-well on the source for headroom
-xm2 d1p fbin_n tail tail sg13_lv_pmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u ; matches m1
-xm3n xn cma vss vss sg13_lv_nmos w=18u l=6u ng=9 as=3.72p ad=3.72p ps=23.72u pd=23.72u ; 22.5 uA load; long and strongly inverted, and 108 um2 so its offset share is about 0.19 mV
-xm3p xp cma vss vss sg13_lv_nmos w=18u l=6u ng=9 as=3.72p ad=3.72p ps=23.72u pd=23.72u ; matches m3n
+xm1 d1n fbin_p tail tail sg13_lv_pmos w=60u l=0.5u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u ; weak inversion at 20 uA; 30 um2 for the offset budget; n-well on the source for headroom
+xm2 d1p fbin_n tail tail sg13_lv_pmos w=60u l=0.5u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u ; matches m1
+xm3n xn cma vss vss sg13_lv_nmos w=9u l=3u ng=9 as=1.86p ad=1.86p ps=13.72u pd=13.72u ; 22.5 uA load; long and strongly inverted, so its offset share stays near 0.5 mV
+xm3p xp cma vss vss sg13_lv_nmos w=9u l=3u ng=9 as=1.86p ad=1.86p ps=13.72u pd=13.72u ; matches m3n
 xm3nc d1n ncas xn vss sg13_lv_nmos w=27u l=0.5u ng=9 as=5.58p ad=5.58p ps=33.72u pd=33.72u ; cascode at 0.83 uA/um, wide enough to stay saturated with 0.15 V at fast; the load then copies the replica exactly
 xm3pc d1p ncas xp vss sg13_lv_nmos w=27u l=0.5u ng=9 as=5.58p ad=5.58p ps=33.72u pd=33.72u ; matches m3nc
 
@@ -47,7 +47,7 @@ xm3pc d1p ncas xp vss sg13_lv_nmos w=27u l=0.5u ng=9 as=5.58p ad=5.58p ps=33.72u
 xmtr sr pb vdd vdd sg13_lv_pmos w=24u l=1u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u ; an eighth of the tail, 5 uA
 xmpr cma ctrl sr sr sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; a quarter of an input device, so sr sits at the tail voltage
 xmxac cma ncas xa vss sg13_lv_nmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; cascode at the load density
-xmxa xa cma vss vss sg13_lv_nmos w=4u l=6u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; two load fingers for nine, 5 uA against 22.5 uA
+xmxa xa cma vss vss sg13_lv_nmos w=2u l=3u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; two load fingers for nine, 5 uA against 22.5 uA
 
 * common-mode steering
 * The CMFB steers part of a tail-matched current into the first-stage outputs, so the
@@ -59,8 +59,8 @@ xmsbn d1n vcm cs cs sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=1
 * The steering can take only 2.5 uA from each output, too little to lift outputs that have
 * collapsed to ground (d1 high, ctrl low). In reset that turns into a slow relaxation cycle at
 * fast, so these clamps pull d1 down when ctrl is far below it. They are off in normal operation.
-xmclp vss ctrl d1p d1p sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; n-well on its source, so it still turns on at cold ss; off while ctrl is within a threshold of d1
-xmcln vss ctrl d1n d1n sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; matches mclp
+xmclp vss ctrl d1p vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; n-well at vdd, so the body effect keeps it off until ctrl is 0.5 V below d1
+xmcln vss ctrl d1n vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; matches mclp
 
 * output stage
 xm5p yp d1p vss vss sg13_lv_nmos w=14u l=0.5u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u ; 100 uA for the second pole; narrow enough to keep d1 at 0.35 V or more, above the load and its cascode
@@ -81,8 +81,8 @@ xrzn zn fbout_n vss rppd w=1u l=5.5u ; matches rzp
 * settles to zero volts and the output common mode to the level where ctrl balances the steering pair.
 xcsp ctrl fbout_p cap_cmim w=3.4u l=3.4u ; 18 fF, small beside the array load; sets the CMFB crossover near 22 MHz
 xcsn ctrl fbout_n cap_cmim w=3.4u l=3.4u ; matches csp
-xcrp crpb crpt cap_cmim w=14u l=14u ; 300 fF, 17 times Cs, so each conversion leaves 6 % of the common-mode error
-xcrn crnb crnt cap_cmim w=14u l=14u ; matches crp
+xcrp crpb crpt cap_cmim w=10u l=10u ; 150 fF: large beside Cs and the ctrl gates, so each conversion removes most of the error; 300 fF let a mid-conversion reset collapse the outputs at slow
+xcrn crnb crnt cap_cmim w=10u l=10u ; matches crp
 * Minimum transmission gates. At 0.5 V the NMOS halves carry about three times the channel charge
 * of the PMOS halves, and the net charge that the ctrl-side gates leave on ctrl as reset ends would
 * hold the output common mode 4.6 mV high through amplification. The ctrl side therefore opens two

@@ -154,8 +154,10 @@ meas ac phase_cmfb find tc_ph at=crossover_cmfb
 let dc_gain_db = 20 * log10(aol_mag[0])
 let crossover_main_mhz = crossover_main / 1e6
 let crossover_cmfb_mhz = crossover_cmfb / 1e6
-let pm_main_deg = 180 + phase_main
-let pm_cmfb_deg = 180 + phase_cmfb
+* cph unwraps from 1 Hz, where the CMFB figure is not valid, so it can land a turn off; each
+* crossover phase is taken back into (-360, 0] deg
+let pm_main_deg = 180 + phase_main - 360 * ceil(phase_main / 360)
+let pm_cmfb_deg = 180 + phase_cmfb - 360 * ceil(phase_cmfb / 360)
 let feedback_factor_1mhz = tm_mag[120] / aol_mag[120]
 echo "dc_gain_db = $&dc_gain_db"
 echo "crossover_main_mhz = $&crossover_main_mhz"
