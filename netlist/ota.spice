@@ -33,8 +33,8 @@ xmdcb vdd pb vdd vdd sg13_lv_pmos w=30u l=5u ng=6 as=7.2p ad=5.7p ps=42.88u pd=3
 
 * input stage
 xmt tail pb vdd vdd sg13_lv_pmos w=192u l=1u ng=32 as=38.28p ad=36.48p ps=216.8u pd=204.2u ; 40 uA; wide, so it saturates within the 0.16 V left at slow, and 1 um long, so its current barely follows the input common mode
-xm1 d1n fbin_p tail tail sg13_lv_pmos w=60u l=0.5u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u ; weak inversion at 20 uA; 30 um2 for the offset budget; n-well on the source for headroom
-xm2 d1p fbin_n tail tail sg13_lv_pmos w=60u l=0.5u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u ; matches m1
+xm1 d1n fbin_p tail tail sg13_lv_pmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u ; weak inversion at 20 uA; 20 um2 for the offset budget; n-well on the source for headroom
+xm2 d1p fbin_n tail tail sg13_lv_pmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u ; matches m1
 xm3n xn cma vss vss sg13_lv_nmos w=9u l=3u ng=9 as=1.86p ad=1.86p ps=13.72u pd=13.72u ; 22.5 uA load; long and strongly inverted, so its offset share stays near 0.5 mV
 xm3p xp cma vss vss sg13_lv_nmos w=9u l=3u ng=9 as=1.86p ad=1.86p ps=13.72u pd=13.72u ; matches m3n
 xm3nc d1n ncas xn vss sg13_lv_nmos w=27u l=0.5u ng=9 as=5.58p ad=5.58p ps=33.72u pd=33.72u ; cascode at 0.83 uA/um, wide enough to stay saturated with 0.15 V at fast; the load then copies the replica exactly
