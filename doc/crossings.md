@@ -103,17 +103,25 @@ dropped for this reason.
 |---|---|---|---|---|---|---|
 | Residue gain | 7.84 to 8.16 | 7.912 | 8.147 | 7.941 | 8.011 | 7.943 |
 | Settling, last 5 ns | | 0.10 % | 0.44 % | 0.50 % | 0.04 % | 0.25 % |
-| Conversions until the output common mode stays within 5 mV | 2 | 2 | **3** | 2 | **3** | 1 |
-| Conversions lost after power-up | 3 | 2 | 3 | 2 | 3 | 1 |
-| Conversions lost after a reset | 2 | 1 | 0 | 0 | **3** | 0 |
+| Conversions until the output common mode stays within 5 mV | 2 | 2 | **3** | 2 | 2 | 1 |
+| Conversions lost after power-up | 3 | 2 | 3 | 2 | 2 | 1 |
+| Conversions lost after a reset | 2 | 0 | 0 | 0 | **3** | 0 |
 | Tail saturation margin | 0 mV | 29.5 | 153 | 53.9 | 28.7 | 269 |
 | Split gate off to SW1 closing | 300 ps | 1498 | 856 | 1464 | 1345 | 841 |
 | Sampling gate off to preamplifier on | 0 ps | 629 | 365 | 635 | 610 | 285 |
 
+The three start-up rows at slow, fast_hot_low, slow_hot_low and slow_mos_fast_passives come
+from `residue_startup` runs on the present amplifier, with the front end's wires and the
+re-trimmed extracted array, made with
+`signoff sim crossings/sar_adc.toml residue_startup --corner CORNER --samples 0` (slow through
+`signoff/sar_adc.toml`). The fast_mos_slow_passives column and the other rows were not
+repeated. The output common mode after each of the first four conversions reads -457.8,
+-67.8, -9.1 and -3.9 mV at fast_hot_low, and +67.7, -5.1, -0.8 and -0.1 mV at slow_hot_low.
+
 At ss with bcs passives the amplifier works in the converter's sequence, but a reset in
 mid-conversion leaves its outputs at ground for the next conversion (output common mode
 472 mV below VCM), and the conversions after it return through -49 and -12 mV. The first
-code after the reset is 1.5 LSB low.
+code after the reset reads 296 for a level that settles at 298, its input 2.6 LSB low.
 
 ## Over-range conversions
 
@@ -150,11 +158,11 @@ clipping and recovery, with reference codes of 901 and 119.
 **Recovery from a reset at ss MOS with fast passives, -20 C.** After a reset in
 mid-conversion the amplifier's outputs sit at ground for one conversion and the common mode
 takes three conversions to return within 5 mV, against the two that
-`conversions_lost_reset` allows. The likely cause is the collapse that the first-stage
-clamps (mclp, mcln) were added for: their n-well sits at vdd, and at cold ss the body effect
-keeps them off, so the outputs recover only through the 2.5 uA steering share. It is listed
-in `signoff/pending` as `crossing_reset_recovery`. Proposed mend, not built: clamps with
-their wells on their sources, then a row at ss with bcs passives.
+`conversions_lost_reset` allows. The clamps (mclp, mcln) were suspected, since their n-well
+sits at vdd and the body effect keeps them off at cold ss. A run with their wells on their
+sources lost the same three conversions after the reset, with the same -472 mV, and one
+more at power-up, so they are not the cause (see the design notes). It is listed in
+`signoff/pending` as `crossing_reset_recovery`, and the cause is open.
 
 **Gate-discharge cascode Vds.** abs(Vds) reaches 1.68 V at slow, 1.66 V at ss with fast
 passives, 1.63 V at ss hot and 1.62 V at ff with slow passives, against 1.6 V. A run that
@@ -180,9 +188,12 @@ limit. Proposed, not built: the bench reads the settling against a straight line
 drift from 15 to 35 ns. It is listed in `signoff/pending` as `crossing_bit_settle_cc5`.
 
 **CMFB start-up.** The output common mode needs three conversions to stay within 5 mV of
-VCM at fast_hot_low and at ss with bcs passives, as at the locked fast corner, against the
-two of `cmfb_startup`. The ramp now discards three conversions, and the case is listed in
-`signoff/pending` as `crossing_cmfb_startup`.
+VCM at fast_hot_low, as at the locked fast corner, against the two of `cmfb_startup`. At ss
+with bcs passives it now needs two, and at slow_hot_low two as before. Cr at 300 fF brings
+the locked fast corner to two, but with the old loads it let the outputs swing between the
+rails in reset at ss with bcs passives (design notes), so Cr stays at 150 fF. The ramp
+discards three conversions, and the case is listed in `signoff/pending` as
+`crossing_cmfb_startup`.
 
 **Margins below the design targets, rows met.** The differential loop crosses over at 38.1
 to 43.2 MHz at the hot crossings and at ff with slow passives, below the 45 MHz that the

@@ -81,8 +81,8 @@ against 1.0 mV). A one-run sensitivity, each device's threshold moved by its own
 gives 0.91 mV: 0.49 mV from each input device and 0.37 mV from each load m3. The same run
 shows the output common mode moving by 16 mV a sigma, mostly from the replica load and
 tail, which takes up to 19 mV of the tail's 52 mV of margin at slow (32.8 mV left in the
-worst of ten samples, `ota_tail_margin_mismatch`). The mend is larger loads with their replica scaled with them, not built
-yet, so `ota_offset` stands open.
+worst of ten samples, `ota_tail_margin_mismatch`). Larger loads and a larger input pair were
+tried as mends and both broke the switched phases (below), so `ota_offset` stands open.
 
 **No operating point at one slow sample.** With the front end's wire loads added to the
 loop bench, mismatch sample 7 at slow found no operating point at all: gmin stepping, source
@@ -94,6 +94,60 @@ gives the floating nodes a path, and every operating point now converges by dyna
 stepping, without the fallback. Against the bench's 10 MOhm paths it moves the summing node
 by about 1e-5 of its offset: the offset sigma at typical reads 1.0741 mV before and after,
 the slow phase margin 81.61 and 81.42 deg.
+
+The attempts below were judged with `signoff sim` runs of the named benches (schematic
+amplifier, extracted array). The 700 ns runs are the start-up deck at ss with bcs passives, cut
+short and saving the amplifier's inner nodes.
+
+**Larger loads slowed the load bias.** With the loads m3 and the replica's xmxa at four times
+the area (W and L doubled), the loop bench read an offset sigma of 0.921, 0.905 and 0.960 mV at
+typical, slow and fast (ten fixed-seed samples, schematic amplifier, extracted array), and the
+CMFB crossover at fast fell from 19.2 to 17.7 MHz with 55.5 deg of margin. Together with Cr at
+300 fF and the clamps' n-wells on their sources, `residue_startup` at fast read 2 conversions
+for the common mode and 2 lost at power-up. At slow and at ss with bcs passives, though, the
+outputs sat at a rail in every conversion after the first (`cmfb_startup` 5, 4 conversions lost
+at power-up and 4 after the reset). The cause is the loads' gate node cma. It now carries
+2.2 pF against the replica's 5 uA, so its pole fell to about 2.4 MHz and it took over 100 ns
+to come up from the supply ramp while the tail pulled the first-stage outputs high. In reset
+the summing nodes follow the outputs, and at cold ss the tail leaves saturation once their
+common mode passes about 0.55 V, so a high output common mode starves the pair. Only the
+replica, by turning the loads off through cma, can then bring the outputs back, and with the
+slower cma this became a relaxation between the rails. Runs of the start-up deck cut at 700 ns
+at ss with bcs passives showed the same relaxation with the loads at twice the area (L doubled
+alone), with the clamps draining into cma, and with added NMOS clamps that lift d1 from vdd. A
+replica at 20 uA brings the pole back but leaves the CMFB loop 50.7 deg at fast. The loads stay
+at their old size.
+
+**Larger input pair rang in reset.** The input pair at 30 um2 a device (W 60 um) read 0.907 to
+0.913 mV over the same samples at the three corners, kept 57.1 and 57.8 deg in the two loops at
+fast, and eased the pair headroom at slow to 0.568 V. In the converter's sequence at fast,
+however, the differential output rang in reset and grew to 0.23 V peak to peak, so the
+residues of one level scattered by up to 200 mV and `residue_startup` lost 4 conversions at
+power-up and 3 after the reset. In reset the amplifier has unity feedback through the reset
+switches, a loop that `ota_loops` does not measure. With the old pair the ringing there decays
+from 20 mV to 0.2 mV within 140 ns at fast, so that loop has little margin, and the larger
+pair's gm and gate capacitance took the rest. Reset switches of twice the width rang harder.
+The pair stays at 20 um2. A loop bench of the reset configuration should come before the next
+attempt at the offset.
+
+**Cr at 300 fF with the clamps' wells on their sources.** With the old loads, this pair of mends
+relaxed between the rails in the 700 ns start-up run at ss with bcs passives (outputs at ground
+by 50 ns, then at vdd from 110 ns), the same failure as before. A full `residue_startup` run at ss with bcs passives with the wells on their sources alone
+(Cr 150 fF, old loads) lost 3 conversions at power-up and 3 after the reset, against 2 and 3
+without the change, and the first conversion after the reset still had its outputs at ground
+(output common mode -472 mV in both). So the clamps' wells are not what holds the outputs
+there after a reset, and they stay at vdd. Cr stays at 150 fF.
+
+**Loop bench operating point.** Every operating point of `ota_loops` (the three corners and the
+ten samples at each) converges by dynamic gmin stepping, which ends on the unmodified circuit,
+so the AC analyses start from a true DC solution and ngspice's transient fallback is never
+used. Plain Newton iteration does not converge on its own, even with nodesets at VCM on the
+summing nodes, outputs and ctrl or with 2000 iterations, so the bench keeps the stepping. With
+the larger loads the CMFB phase came out a turn high (pm_cmfb_deg 420.3 at typical), because
+cph unwraps from 1 Hz, where that figure is not valid. Each crossover phase is now taken back
+into one turn before the margin is formed, which leaves the present amplifier's margins as they
+were (65.6, 81.4 and 59.1 deg in the differential loop and 62.7, 61.9 and 57.9 deg in the CMFB
+loop at typical, slow and fast).
 
 ## Bootstrapped switch
 
