@@ -121,7 +121,8 @@ repeated. The output common mode after each of the first four conversions reads 
 At ss with bcs passives the amplifier works in the converter's sequence, but a reset in
 mid-conversion leaves its outputs at ground for the next conversion (output common mode
 472 mV below VCM), and the conversions after it return through -49 and -12 mV. The first
-code after the reset reads 296 for a level that settles at 298, its input 2.6 LSB low.
+code after the reset reads 296 for a level that settles at 298, and places the input 2.6 LSB
+below the settled conversion.
 
 ## Over-range conversions
 

@@ -115,8 +115,8 @@ replica, by turning the loads off through cma, can then bring the outputs back, 
 slower cma this became a relaxation between the rails. Runs of the start-up deck cut at 700 ns
 at ss with bcs passives showed the same relaxation with the loads at twice the area (L doubled
 alone), with the clamps draining into cma, and with added NMOS clamps that lift d1 from vdd. A
-replica at 20 uA brings the pole back but leaves the CMFB loop 50.7 deg at fast. The loads stay
-at their old size.
+replica at 20 uA, with four times the gm on cma, relaxed there as well (with those clamps) and
+left the CMFB loop 50.7 deg at fast. The loads stay at their old size.
 
 **Larger input pair rang in reset.** The input pair at 30 um2 a device (W 60 um) read 0.907 to
 0.913 mV over the same samples at the three corners, kept 57.1 and 57.8 deg in the two loops at
