@@ -229,22 +229,24 @@ finding whose cover is still to come says so, and its row stands in ``signoff/pe
        2.8 fF more than fine_p and left_n 12.4 fF more to vss.
      - Minor
      - Both halves placed alike, with a row on the p-n difference of the node totals.
-     - Not built yet. The node totals are printed by ``topplate_account``.
+     - The halves are mirrored about the centre line. ``cdac_ratio`` prints each node's
+       p and n totals, and the own row ``cdac_sides`` holds their largest difference.
    * - R13
      - The bottom-plate tracks run the full row at minimum spacing, so neighbouring bits
        couple by up to 95 fF, where CC0 is about 19 fF.
      - Minor
      - Each track ends at its last unit, and bits of very different size are kept apart.
-     - Not built yet. ``bit_settle_cc5``, ``bit_settle_cc4`` and the ramp rows run on the
-       extracted array as it is.
+     - ``cdac_ratio`` prints the largest bit-to-bit coupling, ``bit_settle_cc5``,
+       ``bit_settle_cc4`` and the ramp rows on the extracted array.
    * - R14
      - The switch's gate-to-bulk stress and its on-resistance spread share one cause, the
        body effect on the sampling device, whose bulk is grounded.
      - Serious
      - The sampling device's bulk in the isolated p-well, tied to the boost plate, then
        the stress edges mended at every corner.
-     - Not built yet. ``switch_vgs``, ``switch_vgd``, ``switch_vgb``, ``switch_vds_slow``
-       and ``switch_ron_spread`` stand in ``signoff/pending``.
+     - ``switch_vgs``, ``switch_vgd``, ``switch_vgb``, ``switch_vds``,
+       ``switch_vds_slow``, ``switch_ron_spread``, the thick-oxide rows ``switch_hv_*``
+       and the crossings.
    * - R15
      - CI took 50 minutes against 30: the locked ramp rows were queued first, the
        residue runs started late, the faults ran on one core and the transistor ramp ran
@@ -258,7 +260,9 @@ finding whose cover is still to come says so, and its row stands in ``signoff/pe
        misses by design with Cr of 150 fF.
      - Minor
      - Larger loads and replica, landed with the CMFB start-up mend.
-     - Not built yet. ``ota_offset`` and ``cmfb_startup`` stand in ``signoff/pending``.
+     - Tried and not landed: the larger loads relaxed between the rails at cold ss and a
+       larger pair rang in reset (design notes). ``ota_offset`` stands in
+       ``signoff/pending``, and ``cmfb_startup`` and the crossings.
    * - R17
      - The amplifier's noise was integrated from 1 MHz, four residues fitted four
        coefficients, the comparator's draw in its own decks was never compared with the
@@ -273,7 +277,9 @@ finding whose cover is still to come says so, and its row stands in ``signoff/pe
      - Minor
      - Each top-plate device's current printed at that crossing, and the source mended
        if it is the input.
-     - Not built yet. ``crossing_bit_settle_cc5`` stands in ``signoff/pending``.
+     - ``bit_settling`` prints each top-plate device's current. The off sampling switch
+       carries picoamperes, so the drift is no leakage from the input.
+       ``crossing_bit_settle_cc5`` stands in ``signoff/pending``.
    * - R19
      - A residue run of 13 frames is twice a ramp, so merging the ramps alone still left
        CI at about 37 minutes.
@@ -286,7 +292,8 @@ finding whose cover is still to come says so, and its row stands in ``signoff/pe
        to 0.2 ns the plate divides the input to ground during the sampling edge.
      - Serious
      - The plate's discharge driven from the sense output.
-     - Not built yet. ``switch_ron_spread`` and the model's switch fit.
+     - ``switch_ron_spread``, the model's switch fit, and x at the sampling instant
+       printed by ``switch_stress``.
    * - R21
      - The model's decks wired their own front end, so a wire load added to the
        converter would reach the transistors but not the model's charge steps.
@@ -307,7 +314,7 @@ finding whose cover is still to come says so, and its row stands in ``signoff/pe
        other way.
      - Minor
      - The helper goes with the bulk tie.
-     - Not built yet. ``switch_ron_spread``.
+     - ``switch_ron_spread``.
    * - R24
      - At slow each conversion remembered the one before: the same held level
        converted twice gave two codes in 20 of 32 pairs, and the top plate moved by up to

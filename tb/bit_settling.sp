@@ -46,8 +46,10 @@ xadc vinp vinn clk samp split amp cmp_en
 
 .control
 set num_threads=1
-tran 0.2n 180n
-
+* Every source starts at 0 V with the supply ramp, so the all-zero state is the operating
+* point and the run starts from it (uic): with the isolated wells' junctions and KLU,
+* ngspice's own operating point fails at -20 C.
+tran 0.2n 180n uic
 * error at 5 ns against the value at 15 ns, over 40 driver time constants, in LSB
 * The comparator's input pair then pulls the floating top plate by a few tenths of a mV
 * over the next 20 ns as its tail node follows the large imbalance. That drift is input

@@ -31,8 +31,10 @@ xadc vinp vinn clk samp split amp low
 
 .control
 set num_threads=1
-tran 0.2n 1650n
-
+* Every source starts at 0 V with the supply ramp, so the all-zero state is the operating
+* point and the run starts from it (uic): with the isolated wells' junctions and KLU,
+* ngspice's own operating point fails at -20 C.
+tran 0.2n 1650n uic
 * per frame, at the end of reset (just before amp rises) and at the end of amplification
 * (just before SW2 opens): output common mode and ctrl against VCM, and the fine node's
 * common mode, all in mV

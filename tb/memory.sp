@@ -43,8 +43,10 @@ vdiff vd 0 pwl(
 
 .control
 set num_threads=1
-tran 0.2n 1670n
-
+* Every source starts at 0 V with the supply ramp, so the all-zero state is the operating
+* point and the run starts from it (uic): with the isolated wells' junctions and KLU,
+* ngspice's own operating point fails at -20 C.
+tran 0.2n 1670n uic
 * codes, and the differential top plate 1 ns before and 5 ns after each sampling edge
 let k = 0
 while k < 8

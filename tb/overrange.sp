@@ -38,8 +38,10 @@ vdiff vd 0 pwl(
 
 .control
 set num_threads=1
-tran 0.2n 1670n
-
+* Every source starts at 0 V with the supply ramp, so the all-zero state is the operating
+* point and the run starts from it (uic): with the isolated wells' junctions and KLU,
+* ngspice's own operating point fails at -20 C.
+tran 0.2n 1670n uic
 * codes, read 6 ns into each valid cycle
 foreach k 0 1 2 3 4 5 6 7
   let edge = $k + 1

@@ -76,8 +76,10 @@ vdiff vd 0 pwl(
 .control
 set num_threads=1
 set numdgt=10
-tran 0.2n 4270n
-
+* Every source starts at 0 V with the supply ramp, so the all-zero state is the operating
+* point and the run starts from it (uic): with the isolated wells' junctions and KLU,
+* ngspice's own operating point fails at -20 C.
+tran 0.2n 4270n uic
 * codes, read 6 ns into each valid cycle
 let k = 0
 while k < 21

@@ -45,8 +45,10 @@ vdiff vd 0 pwl(
 
 .control
 set num_threads=1
-tran 0.2n 1650n
-
+* Every source starts at 0 V with the supply ramp, so the all-zero state is the operating
+* point and the run starts from it (uic): with the isolated wells' junctions and KLU,
+* ngspice's own operating point fails at -20 C.
+tran 0.2n 1650n uic
 * controls after their clock edges: samp falls on rising edge 2, amp rises on falling edge 8
 meas tran t_clk_rise when v(clk)=0.6 rise=5
 meas tran t_samp_fall when v(samp)=0.6 fall=1

@@ -38,8 +38,10 @@ vdiff vd 0 pwl(
 
 .control
 set num_threads=1
-tran 0.2n 2070n
-
+* Every source starts at 0 V with the supply ramp, so the all-zero state is the operating
+* point and the run starts from it (uic): with the isolated wells' junctions and KLU,
+* ngspice's own operating point fails at -20 C.
+tran 0.2n 2070n uic
 * per conversion: left node just before the split opens, fine node as SW2 opens and 5 ns
 * earlier, and the amplifier's output common mode against VCM
 let k = 0
