@@ -12,10 +12,10 @@ import numpy as np
 from measure import model_params, model_run
 
 RAMP_DECK = "tb/ramp.sp"
-SETTLING_CONVERSIONS = 3
+SETTLING_CONVERSIONS = 2
 END_REPEATS = 4
 # settling conversions and the eight-level ramp; the off-centre levels follow them
-RAMP_CONVERSIONS = 17
+RAMP_CONVERSIONS = 16
 
 # A failed meas keeps its old value, so its message must void the run.
 LOG_PROBLEMS = re.compile(r"timestep too small|out of interval|failed!|no such vector|aborted",

@@ -3,18 +3,17 @@ Memory between conversions: one held level converted after different predecessor
 .include tb/converter_harness.spice
 
 * input levels, in LSB from the bottom of the range (code n is centred on n + 0.5)
-* Three conversions settle the converter, as in the ramp. The held level then follows a far
-* low level, itself and a far high level, so conversions 4, 5 and 7 see the same input after
+* Two conversions settle the converter, as in the ramp. The held level then follows a far
+* low level, itself and a far high level, so conversions 3, 4 and 6 see the same input after
 * steps of +550, 0 and -372 LSB. It sits 0.15 LSB below a bin edge, where a small memory
 * already moves the code.
 .param level0 = 300.5
-.param level1 = 700.5
-.param level2 = 450.5
-.param level3 = 51.3
+.param level1 = 450.5
+.param level2 = 51.3
+.param level3 = 600.85
 .param level4 = 600.85
-.param level5 = 600.85
-.param level6 = 972.7
-.param level7 = 600.85
+.param level5 = 972.7
+.param level6 = 600.85
 
 .param tconv = 200n
 .param tstep = 2n
@@ -31,8 +30,7 @@ vdiff vd 0 pwl(
 + {3*tconv-120n} {(level2-512)*lsb} {3*tconv-120n+tstep} {(level3-512)*lsb}
 + {4*tconv-120n} {(level3-512)*lsb} {4*tconv-120n+tstep} {(level4-512)*lsb}
 + {5*tconv-120n} {(level4-512)*lsb} {5*tconv-120n+tstep} {(level5-512)*lsb}
-+ {6*tconv-120n} {(level5-512)*lsb} {6*tconv-120n+tstep} {(level6-512)*lsb}
-+ {7*tconv-120n} {(level6-512)*lsb} {7*tconv-120n+tstep} {(level7-512)*lsb} )
++ {6*tconv-120n} {(level5-512)*lsb} {6*tconv-120n+tstep} {(level6-512)*lsb} )
 
 * reltol 3e-3 with KLU: at slow against 1e-4 without it, every code stays, the held top plate
 * 5 ns after the edge moves by 0.015 LSB at most and the figure reads 0.0030 against 0.0026
@@ -43,11 +41,11 @@ vdiff vd 0 pwl(
 
 .control
 set num_threads=1
-tran 0.2n 1670n
+tran 0.2n 1470n
 
 * codes, and the differential top plate 1 ns before and 5 ns after each sampling edge
 let k = 0
-while k < 8
+while k < 7
   let edge = k + 1
   meas tran t_valid when v(valid)=0.6 rise=$&edge
   let t_read = t_valid + 6n
@@ -71,17 +69,17 @@ while k < 8
   let before_lsb = (before_p - before_n) / lsb
   let after_lsb = (after_p - after_n) / lsb
   echo "memory_conversion $&k code $&code before $&before_lsb after $&after_lsb"
-  if k eq 4
+  if k eq 3
     let code_far_low = code
     let before_far_low = before_lsb
     let after_far_low = after_lsb
   end
-  if k eq 5
+  if k eq 4
     let code_same = code
     let before_same = before_lsb
     let after_same = after_lsb
   end
-  if k eq 7
+  if k eq 6
     let code_far_high = code
     let before_far_high = before_lsb
     let after_far_high = after_lsb

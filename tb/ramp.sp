@@ -3,34 +3,33 @@ Eight-level ramp: whole converter on transistors with the controller in d_cosim
 .include tb/converter_harness.spice
 
 * input levels, in LSB from the bottom of the range (code n is centred on n + 0.5)
-* Three conversions settle the converter, as many as the supply ramp costs at fast. Each
+* Two conversions settle the converter, as many as the supply ramp costs. Each
 * end level is converted four times a quarter LSB apart, so the endpoint line carries 1/8 LSB
 * of quantisation. 255.5, 512.5 and 766.5 sit within 2 LSB of a coarse-code boundary.
 .param level0 = 300.5
-.param level1 = 700.5
-.param level2 = 450.5
-.param level3 = 51.125
-.param level4 = 972.125
-.param level5 = 150.5
-.param level6 = 51.375
-.param level7 = 972.375
-.param level8 = 255.5
-.param level9 = 400.5
-.param level10 = 51.625
-.param level11 = 972.625
-.param level12 = 512.5
-.param level13 = 650.5
-.param level14 = 51.875
-.param level15 = 972.875
-.param level16 = 766.5
+.param level1 = 450.5
+.param level2 = 51.125
+.param level3 = 972.125
+.param level4 = 150.5
+.param level5 = 51.375
+.param level6 = 972.375
+.param level7 = 255.5
+.param level8 = 400.5
+.param level9 = 51.625
+.param level10 = 972.625
+.param level11 = 512.5
+.param level12 = 650.5
+.param level13 = 51.875
+.param level14 = 972.875
+.param level15 = 766.5
 
 * Off-centre levels, converted after the eight-level ramp and kept out of its endpoint fit.
 * A model error under half an LSB leaves a bin-centre code alone, so these sit 0.1 to 0.45
 * LSB from their centres, two below mid-scale and two above, to show it.
-.param level17 = 200.6
-.param level18 = 380.9
-.param level19 = 600.2
-.param level20 = 850.05
+.param level16 = 200.6
+.param level17 = 380.9
+.param level18 = 600.2
+.param level19 = 850.05
 
 .param tconv = 200n
 .param tstep = 2n
@@ -61,8 +60,7 @@ vdiff vd 0 pwl(
 + {16*tconv-120n} {(level15-512)*lsb} {16*tconv-120n+tstep} {(level16-512)*lsb}
 + {17*tconv-120n} {(level16-512)*lsb} {17*tconv-120n+tstep} {(level17-512)*lsb}
 + {18*tconv-120n} {(level17-512)*lsb} {18*tconv-120n+tstep} {(level18-512)*lsb}
-+ {19*tconv-120n} {(level18-512)*lsb} {19*tconv-120n+tstep} {(level19-512)*lsb}
-+ {20*tconv-120n} {(level19-512)*lsb} {20*tconv-120n+tstep} {(level20-512)*lsb} )
++ {19*tconv-120n} {(level18-512)*lsb} {19*tconv-120n+tstep} {(level19-512)*lsb} )
 
 * reltol 3e-3: side by side with 1e-3 (typical, slow, fast) the code errors stay 0.607, 0.664
 * and 0.378 LSB, the held top plates move by 0.028, 0.095 and 0.013 LSB (at slow 0.095 and
@@ -76,11 +74,11 @@ vdiff vd 0 pwl(
 .control
 set num_threads=1
 set numdgt=10
-tran 0.2n 4270n
+tran 0.2n 4070n
 
 * codes, read 6 ns into each valid cycle
 let k = 0
-while k < 21
+while k < 20
   let edge = k + 1
   meas tran t_valid when v(valid)=0.6 rise=$&edge
   let t_read = t_valid + 6n
@@ -101,7 +99,7 @@ end
 * Rising edge 2 is the last clock edge before samp falls, and the clock's edges cross
 * mid-supply 25.05 ns plus whole periods.
 let k = 0
-while k < 21
+while k < 20
   let edge = k + 1
   meas tran t_samp when v(samp)=0.6 fall=$&edge
   let cycles = floor((t_samp - 25.05n) / 12.5n)
@@ -117,9 +115,9 @@ end
 let pw_vdd = -v(vdd) * i(vsupply)
 let pw_vref = -v(vref_src) * i(vrefsrc)
 let pw_vcm = -v(vcm_src) * i(vcmsrc)
-meas tran p_vdd avg pw_vdd from=650n to=3450n
-meas tran p_vref avg pw_vref from=650n to=3450n
-meas tran p_vcm avg pw_vcm from=650n to=3450n
+meas tran p_vdd avg pw_vdd from=450n to=3250n
+meas tran p_vref avg pw_vref from=450n to=3250n
+meas tran p_vcm avg pw_vcm from=450n to=3250n
 echo "ramp_power_w $&p_vdd $&p_vref $&p_vcm"
 .endc
 .end
