@@ -40,7 +40,7 @@ x1 top bottom cdac_g16
 * reduced by both. CFD is reduced by the fine node's parasitic, so that the residue gain
 * is 8 and the fine node is 8/(3 x gain) of the whole top plate. Units left out of the
 * trim sit in the layout with both plates on vcm and do not appear here.
-* Trim counts, the same as the trim table of layout/cdac.tcl: CDum 8, CFD 12, Cfb 21.
+* Trim counts, the same as the trim table of layout/cdac.tcl: CDum 11, CFD 12, Cfb 21.
 * They are set on the extracted array with the front end's wire loads, in the whole converter
 * (residue and ramp benches).
 .subckt cdac_half left fine fbin fbout b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 vcm
@@ -54,8 +54,10 @@ xc5c left b9 cdac_g32
 xc4a left b8 cdac_g32
 xc4b left b8 cdac_g16
 
-* CDum, 8 of its 16 units
+* CDum, 11 of its 16 units
 xdla left vcm cdac_g8
+xdlb left vcm cdac_g2
+xdlc left vcm cdac_unit
 
 * CC3 to CC0, 24 12 6 3 units
 xc3a fine b7 cdac_g16

@@ -71,8 +71,20 @@ shows: the supply ramp leaves the output common mode 459 mV low at fast, and it 
 The codes are right from the second conversion on. Doubling Cr to 300 fF fixed fast, but a
 reset in mid-conversion at slow then collapsed the next conversion to -476 mV, and at ss with
 bcs passives the outputs fell to ground in every other conversion, while the 150 fF design
-passes that crossing. Cr stays at 150 fF, the ramp discards three conversions, and
-`cmfb_startup` stays open.
+passes that crossing. Cr stays at 150 fF.
+
+**Start-up from discharged nodes.** The converter's benches used to start from ngspice's
+operating point with the supply at 0 V. With the isolated wells of the switches that
+operating point fails at -20 C with KLU, so the benches now start with every node at 0 V
+(uic), which is the state of a chip whose supply has been off. From there the output common
+mode is -29.7 mV after the first conversion at fast instead of -459 mV, and
+`residue_startup` reads 1, 2 and 1 conversions for the common mode and 1, 2 and 1 lost at
+power-up at typical, slow and fast (`signoff sim ... residue_startup`, schematic amplifier,
+extracted array). The amplifier itself is unchanged. The old start left its outputs at
+ground after the supply ramp, the same state in which it recovers slowly after a reset in
+mid-conversion at ss with bcs passives (3 conversions for the common mode and 3 lost after
+the reset there), so that crossing stays open. The ramp and memory decks now discard two
+conversions, as many as `residue_startup` shows lost at the locked corners.
 
 **Offset at its budget.** The loop bench's operating point with ten fixed-seed samples
 gave an input-referred offset sigma of 0.77 mV before the CMFB reset change and 1.07 mV
@@ -220,8 +232,11 @@ pg follows the top plate through xmin, xmpi and xmpc, and these conduct only wea
 (sampling and split switch on 1 pF and 0.5 pF, a 167 mV step from 0.5 V, slow) the fine node
 moved -0.03 mV from 5 to 15 ns after the step with the old switch, -0.17 mV with 12 fF and
 -0.09 mV with 6 fF. In `bit_settling` at slow, 12 fF read 0.216 LSB on CC5 against 0.093 LSB
-with the old switch (row limit 0.25). The 6 fF switch was not run in `bit_settling`,
-because that bench's run count for this work was used up.
+with the old switch (row limit 0.25). On the mirrored array `bit_settling` at slow reads
+0.151 LSB with the old switch and 0.211 LSB with the 6 fF switch, and 0.288 LSB at ff, 85 C
+and 1.14 V (0.307 before). Taking xmpc's gate from y instead of vdd, so that pg follows the
+top plate through a fully on cascode, read 0.193 LSB at slow but put 1.35 V on xmpc's gate
+and 1.46 V from its gate to bulk, so xmpc keeps its gate on vdd.
 
 **Discharge cascode stressed at turn-off.** The crossings showed abs(Vds) of 1.62 to
 1.68 V on xmgc at slow and three other crossings. While the switch tracks, gm sat a cold ss
@@ -497,6 +512,16 @@ were, although the ports moved:
 | fbout_p, fbout_n | -22.2, -20.6 | -7.6 | 34.2, mirrored for n |
 
 The array now spans x from -31.6 to 187.0 um and y from -80.3 to 80.3 um.
+
+**Re-trim with the new switch and wires.** The front end's wire loads then followed the
+moved ports (each fine run is now 260 um along its own half's ring row, 22.6 fF where it was
+26.3 fF), and the switch lost its PMOS helper and took its sampling device into the isolated
+well. With CDum 8 the residue gain read 7.861, 7.819 and 7.907 at typical, slow and fast,
+so slow missed the 7.84 limit. Three more CDum units, at about 0.6 % of gain each, give
+8.008, 7.967 and 8.071 (`signoff sim signoff/sar_adc.toml residue`, extracted array,
+schematic blocks), so the trim is now CDum 11, CFD 12 and Cfb 21. The fine node lost about
+4 fF of wire and gained, through the larger gain, a slightly smaller target, which together
+stay under one CFD unit, so CFD stays at 12.
 
 ## Top-plate account and noise
 
