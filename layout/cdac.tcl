@@ -1,7 +1,7 @@
 # cdac: split capacitor array of cap_cmim units, common centroid, dummy ring, VCM shields
 
 # Trim: units connected per side. netlist/cdac.spice must carry the same counts.
-array set trim {CDum 11 CFD 12 Cfb 21}
+array set trim {CDum 11 CFD 14 Cfb 21}
 
 set out [expr {[info exists env(CDAC_OUT)] ? $env(CDAC_OUT) : "build/layout"}]
 file mkdir $out

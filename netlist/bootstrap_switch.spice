@@ -45,7 +45,7 @@ xmpi pgc enp x vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * above its tracking level. In the split switch pg follows the top plate through xmin,
 * xmpi and xmpc, which conduct weakly near 0.6 V at slow, so a larger capacitor here adds
 * a slow tail to every bit's settling.
-xck pg dis cap_cmim w=1.8u l=1.8u ; about 6 fF against about 17 fF on pg, a 0.25 V kick
+xck pg dis cap_cmim w=1.3u l=1.3u ; about 3.4 fF against about 17 fF on pg, a 0.2 V kick; 6 fF bent the held top plate at slow
 
 * gate discharge, cascoded so neither device sees the boosted gate
 * The discharge current drops across xrg, which keeps Vds of xmgc under 1.6 V while the

@@ -40,7 +40,7 @@ x1 top bottom cdac_g16
 * reduced by both. CFD is reduced by the fine node's parasitic, so that the residue gain
 * is 8 and the fine node is 8/(3 x gain) of the whole top plate. Units left out of the
 * trim sit in the layout with both plates on vcm and do not appear here.
-* Trim counts, the same as the trim table of layout/cdac.tcl: CDum 11, CFD 12, Cfb 21.
+* Trim counts, the same as the trim table of layout/cdac.tcl: CDum 11, CFD 14, Cfb 21.
 * They are set on the extracted array with the front end's wire loads, in the whole converter
 * (residue and ramp benches).
 .subckt cdac_half left fine fbin fbout b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 vcm
@@ -75,9 +75,10 @@ xf2 fine b2 cdac_g4
 xf1 fine b1 cdac_g2
 xf0 fine b0 cdac_unit
 
-* CFD, 12 of its 20 units
+* CFD, 14 of its 20 units
 xdfa fine vcm cdac_g8
 xdfb fine vcm cdac_g4
+xdfc fine vcm cdac_g2
 
 * Cfb, 21 of its 24 units, top plate on the summing node
 * With this trim and the estimated wires the extracted array gives 7.908 and 8.017 at slow

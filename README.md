@@ -173,12 +173,21 @@ fine node raises the residue gain, so it is taken from CDum. CDum, CFD and Cfb s
 Cfb gained one unit to centre the residue gain. The trim was set again on the extracted
 array in the whole converter, with the estimated wires between the array's ports and the
 switches, the amplifier and the comparator (`netlist/front_end.spice`, each fine node about
-26 fF on a 302 um run around the array): CDum has 6 units, CFD 12 and Cfb 21.
+23 fF on a 260 um run around its half of the array): CDum has 11 units, CFD 14 and Cfb 21.
 
-The array is drawn as 16 rows of 50 units (42,650 um2). Each row carries one top-plate net
-on a TopMetal1 strap, the left and fine rows and the feedback rows are parted by VCM
-shields, every group of each side is placed symmetrically about the centre, and a ring of
-dummy units surrounds the array. Trim, spare and ring units have both plates on VCM.
+The array is drawn as 16 rows of 50 units (35,120 um2). The p half lies above the centre
+line and the n half is its mirror image, so every node sees what its partner sees. Within a
+half the feedback row sits in the middle with a fine row and two left rows on either side,
+so CC5, CC4, Cfb and the fine groups of a half share one centroid. Each row carries one
+top-plate net on a TopMetal1 strap, the rows of different nodes are parted by VCM shields,
+each bottom-plate track ends at its last unit, and a ring of dummy units surrounds the
+array. Trim, spare and ring units have both plates on VCM.
+
+The sampling and split switches are bootstrapped NMOS whose sampling device sits in the
+kit's isolated p-well with its bulk on the boost capacitor's bottom plate, so its threshold
+does not follow the input. The boost capacitor's bottom plate is grounded only once the
+switch's own gate sense says the gate has fallen, and the three PMOS that see the boosted
+node are thick oxide, held to the kit's 3.3 V rating by their own rows.
 
 ![Split array](doc/cdac_layout.png)
 

@@ -79,6 +79,9 @@ at 15 ns.
 | CC5 | 0.25 LSB | 0.160 | **0.306** | 0.131 | 0.060 | 0.236 |
 | CC4 | 0.25 LSB | 0.080 | 0.160 | 0.082 | 0.096 | 0.097 |
 
+On the mirrored array with the present switch (CDum 8) the bench reads 0.211 and 0.095 LSB at
+slow and **0.288** and 0.149 LSB at fast_hot_low. The other crossings were not rerun.
+
 **Comparator** (`comparator`). It decides every input of the frame at every crossing.
 
 | Figure | Row | slow | fast_hot_low | slow_hot_low | slow_mos_fast_passives | fast_mos_slow_passives |
@@ -127,6 +130,13 @@ re-trimmed extracted array, made with
 `signoff/sar_adc.toml`). The fast_mos_slow_passives column and the other rows were not
 repeated. The output common mode after each of the first four conversions reads -457.8,
 -67.8, -9.1 and -3.9 mV at fast_hot_low, and +67.7, -5.1, -0.8 and -0.1 mV at slow_hot_low.
+
+The converter's decks now start with every node at 0 V (uic), because ngspice's operating
+point with the switches' isolated wells fails at -20 C. From that start, on the switch with
+its bulk on the boost plate and CDum 8, `residue_startup` reads (common mode, lost at
+power-up, lost after the reset) 2, 2, 0 at fast_hot_low and 3, 3, 3 at slow_mos_fast_passives,
+against 1, 1, 0 at typical, 2, 2, 0 at slow and 1, 1, 0 at fast. The other crossings were
+not rerun from that start.
 
 At ss with bcs passives the amplifier works in the converter's sequence, but a reset in
 mid-conversion leaves its outputs at ground for the next conversion (output common mode
@@ -190,15 +200,22 @@ does not approach its value from below as an RC would, it falls the whole time (
 of the comparator that the bench already prints apart after 15 ns and that is strongest hot.
 A copy of the driver with a 25 % wider VCM switch read 0.357 LSB, so the driver is not the
 limit. Proposed, not built: the bench reads the settling against a straight line fitted to the
-drift from 15 to 35 ns. It is listed in `signoff/pending` as `crossing_bit_settle_cc5`.
+drift from 15 to 35 ns. The bench now prints the static current of each device on the top
+plates from 15 to 35 ns after CC5 moves. The off sampling switch carries 1.7 pA (p) and
+0.4 pA (n), and the currents of the open SW1 and SW2 (19 to 25 nA) nearly cancel on each
+side, so the static sum is under 1.5 nA against the 13 to 42 nA that the drift needs. The
+drift is therefore no leakage from the input, and the comparator's tail moves 0.36 mV over
+the same time. It is listed in `signoff/pending` as `crossing_bit_settle_cc5`.
 
-**CMFB start-up.** The output common mode needs three conversions to stay within 5 mV of
-VCM at fast_hot_low, as at the locked fast corner, against the two of `cmfb_startup`. At ss
-with bcs passives it now needs two, and at slow_hot_low two as before. Cr at 300 fF brings
-the locked fast corner to two, but with the old loads it let the outputs swing between the
-rails in reset at ss with bcs passives (design notes), so Cr stays at 150 fF. The ramp
-discards three conversions, and the case is listed in `signoff/pending` as
-`crossing_cmfb_startup`.
+**CMFB start-up.** From ngspice's operating point the output common mode needed three
+conversions to stay within 5 mV of VCM at fast_hot_low, as at the locked fast corner, against
+the two of `cmfb_startup`, and two at ss with bcs passives and at slow_hot_low. From
+discharged nodes it needs two at fast_hot_low and three at ss with bcs passives, where the
+first conversion's outputs sit near ground as after a reset there. Cr at 300 fF brings the
+locked fast corner to two, but with the old loads it let the outputs swing between the rails
+in reset at ss with bcs passives (design notes), so Cr stays at 150 fF. The ramp discards
+two conversions, as many as `residue_startup` shows lost at the locked corners, and the case
+is listed in `signoff/pending` as `crossing_cmfb_startup`.
 
 **Margins below the design targets, rows met.** The differential loop crosses over at 38.1
 to 43.2 MHz at the hot crossings and at ff with slow passives, below the 45 MHz that the

@@ -173,7 +173,7 @@ which is high once the gate is below about 0.3 V. The off output grounds x throu
 starts the comparator's preamplifier (pre_en) and releases SW1 and SW2 (split_off).
 
 At turn-off the discharge starts on enb through a 1.5 kOhm resistor (xrg), the cascode
-xmgc and xmgo. Two gate delays later the third inverter (dis) kicks pg up through a 6 fF
+xmgc and xmgo. Two gate delays later the third inverter (dis) kicks pg up through a 3.4 fF
 capacitor, so xmp opens early. Until off grounds x, y stays a supply above the input while
 the gate is already low, so the three PMOS on y (xmy, xmp, xmpo) are thick oxide and xmpi
 is cascoded by xmpc.
@@ -224,7 +224,7 @@ below, because the discharge drew the boost capacitor down through xmp, which st
 while its floating gate pg followed the falling gate. The kick on pg opens xmp early in the
 discharge. With 32 fF the plate stayed within 17 to 27 mV of the input, with 12 fF within
 34 to 58 mV, and without it pg dipped 0.27 V below ground at a low input and xmpc reached
-1.51 V. The capacitor is now 6 fF (40 to 79 mV), because of the tail below.
+1.51 V. The capacitor went to 6 fF (40 to 79 mV), because of the tail below, and later to 3.4 fF.
 
 **The kick loads the top plate through the split switch.** While the split switch tracks,
 pg follows the top plate through xmin, xmpi and xmpc, and these conduct only weakly near
@@ -237,6 +237,18 @@ with the old switch (row limit 0.25). On the mirrored array `bit_settling` at sl
 and 1.14 V (0.307 before). Taking xmpc's gate from y instead of vdd, so that pg follows the
 top plate through a fully on cascode, read 0.193 LSB at slow but put 1.35 V on xmpc's gate
 and 1.46 V from its gate to bulk, so xmpc keeps its gate on vdd.
+
+**The kick bent the held top plate at slow.** The first CI run with this switch (4d76996)
+met every row, but the model's switch fit at slow turned from k3 = +0.0039 to -0.0105 per V2
+with a 1.0 mV residual, the model's SNDR fell to 57.07 dB at slow (sample 1, against 58.96 dB
+on a17688a) and the transistor ramp read 0.888, 0.748 and 0.684 LSB at typical, slow and
+fast. The split switch's pg, which follows the top plate weakly at slow, is still charging the
+kick capacitor when the held top plate is read, and how far it lags depends on the level.
+With 3.4 fF the fit at slow reads k3 = -0.0067 per V2 and the model 57.52 and 58.63 dB on
+samples 1 and 2 (57.33 and 58.57 dB with 6 fF, both with CFD 13), `bit_settle_cc5` at slow
+0.185 LSB, every switch row is still met (1.303 V largest thin-oxide abs(Vgs) at fast), and
+x sits 63 to 98 mV below the input at the sampling instant at fast. The capacitor is now
+3.4 fF.
 
 **Discharge cascode stressed at turn-off.** The crossings showed abs(Vds) of 1.62 to
 1.68 V on xmgc at slow and three other crossings. While the switch tracks, gm sat a cold ss
@@ -522,6 +534,15 @@ so slow missed the 7.84 limit. Three more CDum units, at about 0.6 % of gain eac
 schematic blocks), so the trim is now CDum 11, CFD 12 and Cfb 21. The fine node lost about
 4 fF of wire and gained, through the larger gain, a slightly smaller target, which together
 stay under one CFD unit, so CFD stays at 12.
+
+That was wrong by more than a unit. On the CI run of 4d76996 the transistor ramp read 0.888
+LSB at typical, most of it at 150.5 LSB beside a coarse boundary, and the model's code
+density at slow showed INL up to 1.2 LSB. The model at slow (two samples, `signoff sim
+signoff/sar_adc.toml model_fft --corner slow --samples 2`) read 57.07 and 58.32 dB with CFD
+12, 57.33 and 58.57 dB with 13, 57.53 and 58.79 dB with 14, 57.69 and 58.97 dB with 15 and
+57.79 and 59.04 dB with 16. With the 3.4 fF kick capacitor the transistor ramp reads 0.518
+and 0.426 LSB at typical and slow with CFD 14 and 0.684 and 0.594 LSB with CFD 15, so the
+trim is now CDum 11, CFD 14 and Cfb 21. CFD has no effect on the residue gain.
 
 ## Top-plate account and noise
 
