@@ -34,8 +34,10 @@ rinn inn_src vinn 50
 * reltol 1e-3 as in the ramp: three times faster than 1e-4, and the gain moved by 0.015 %
 * 1 TOhm on every node for the initial operating point, where the top plates float
 * The characterisation repeats this run with trapezoidal integration (@integration@ below)
-* when Gear stops on a too-small time step, which a ringing amplifier can cause.
-.option reltol=1e-3 klu rshunt=1e12 @integration@
+* when Gear stops on a too-small time step, which a ringing amplifier can cause. No KLU:
+* with it, a ringing amplifier that lifts the switches' isolated wells stopped both
+* integrations on the well junctions' diode model, where the sparse solver got through.
+.option reltol=1e-3 rshunt=1e12 @integration@
 .save v(split) v(amp) v(vcm) v(left_p) v(left_n) v(fine_p) v(fine_n)
 + v(fbout_p) v(fbout_n)
 
