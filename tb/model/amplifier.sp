@@ -36,7 +36,7 @@ rinn inn_src vinn 50
 * The characterisation repeats this run with trapezoidal integration (@integration@ below)
 * when Gear stops on a too-small time step, which a ringing amplifier can cause. No KLU:
 * with it, a ringing amplifier that lifts the switches' isolated wells stopped both
-* integrations on the well junctions' diode model, where the sparse solver got through.
+* integrations on the well junctions' diode model, and ngspice's own solver gets through.
 .option reltol=1e-3 rshunt=1e12 @integration@
 .save v(split) v(amp) v(vcm) v(left_p) v(left_n) v(fine_p) v(fine_n)
 + v(fbout_p) v(fbout_n)

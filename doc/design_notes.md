@@ -268,12 +268,17 @@ the lagging top plate. xmin went from 1 um to 0.6 um (1.299 V), which slowed the
 from 1.1 to 1.6 ns at that crossing.
 
 **Operating points at cold.** The isolbox junction model stalls ngspice's operating point at
--20 C, in the transient and in the AC analysis, with and without KLU. Both switch benches
-now start the transient from every node at 0 V with the supply (uic), and `switch_ron` reads
-the off-state coupling from a 10 mV/ns ramp instead of an AC analysis. Both methods read
-less than 1e-5 fF, since the discharged gate shields the two sides. The converter's benches start from an operating point and include four
-isolboxes. `bit_settling` at slow converged there (by gmin stepping, with the 12 fF switch);
-the ramp and the other converter decks were not run with this switch.
+-20 C (in the switch benches with and without KLU, in the converter's ramp with KLU). The switch benches start the transient from every node at 0 V with the
+supply (uic) and read the off-state coupling from a 10 mV/ns ramp instead of an AC analysis
+(both read less than 1e-5 fF, since the discharged gate shields the two sides). The first
+ramp at slow with these switches failed in the same way, so every converter deck that starts
+from a supply ramp now starts from 0 V as well (see the residue amplifier's start-up).
+
+**Well junctions under a ringing amplifier.** In the CI run of 86d2dfe the planted Miller
+fault went uncaught, because the model's amplifier deck at typical, sample 2, stopped on a
+too-small time step in the isolated well's junction model, with Gear and again with the
+trapezoidal repeat. The faulted amplifier rings and lifts the switches' wells. The same deck
+without KLU runs through, so that deck no longer uses it.
 
 **Top-plate drift at ff, 85 C and 1.14 V.** `bit_settling` now prints the static current of
 each device on the top plates from 115 to 135 ns, after CC5 has moved. At fast_hot_low the
