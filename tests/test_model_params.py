@@ -549,9 +549,9 @@ def test_front_end_with_another_draw_fails(name):
         model_params.same_draw(logs)
 
 
-# The amplifier deck runs without KLU, which stopped on the isolated wells' junctions when
+# The decks that hold the switches run without KLU, which stopped on the isolated wells' junctions when
 # the amplifier rings (the planted Miller fault).
-WITHOUT_KLU = {"amplifier.sp"}
+WITHOUT_KLU = {"amplifier.sp", "charge.sp", "memory.sp"}
 
 
 def test_klu_in_transient_decks_only():

@@ -76,7 +76,7 @@ rinn inn_src vinn 50
 
 * reltol 1e-3 as in the ramp
 * 1 TOhm on every node for the initial operating point, where the top plates float
-.option reltol=1e-3 klu rshunt=1e12
+.option reltol=1e-3 rshunt=1e12
 .save v(samp) v(vcm) v(left_p) v(left_n) v(fine_p) v(fine_n)
 
 .control

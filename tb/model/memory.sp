@@ -77,7 +77,7 @@ xload_p load_y cmp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2
 
 * reltol 1e-3 as in the ramp; both reads of the repeated level follow the same trajectory
 * 1 TOhm on every node for the initial operating point, where the top plates float
-.option reltol=1e-3 klu rshunt=1e12 @integration@
+.option reltol=1e-3 rshunt=1e12 @integration@
 .save v(samp) v(left_p) v(left_n) v(fine_p) v(fine_n) v(vinp) v(vinn)
 
 .control

@@ -20,7 +20,7 @@ three to amplify and five fine decisions. The code is clip(16 C + F - 8, 0, 1023
 ## Results
 
 Every figure below except the comparator's noise comes from one CI run (`.ci/run` on a
-clean clone of commit ed68a4b), that is `signoff run signoff/sar_adc.toml`. The split
+clean clone of commit 4ffd5d2), that is `signoff run signoff/sar_adc.toml`. The split
 array is drawn and extracted (its `layout` key in `signoff/sar_adc.toml`), so every bench
 simulates the extracted array, and the other blocks are schematics with junction areas and
 estimated wire loads, among them the wires between the array's ports and the other blocks
@@ -33,57 +33,60 @@ says so.
 
 | Figure | Limit | typ | slow | fast | mismatch | Bench |
 |---|---|---|---|---|---|---|
-| Ramp code error after endpoint fit | 1 LSB at typ, 1.5 LSB | 0.607 LSB | 0.664 LSB | 0.378 LSB | 0.650 LSB worst of 3 | ramp |
-| Power from VDD, VREF and VCM | 3 mW | 0.528 mW |  |  |  | ramp |
-| Residue gain when SW2 opens | 7.84 to 8.16 | 8.009 | 7.888 | 8.077 |  | residue |
+| Ramp code error after endpoint fit | 1 LSB at typ, 1.5 LSB | 0.518 LSB | 0.426 LSB | 0.579 LSB | 1.005 LSB worst of 3 | ramp |
+| Power from VDD, VREF and VCM | 3 mW | 0.524 mW |  |  |  | ramp |
+| Residue gain when SW2 opens | 7.84 to 8.16 | 8.008 | 7.967 | 8.071 |  | residue |
 | Amplifier DC gain | 60 dB | 79.5 dB | 81.6 dB | 72.7 dB |  | ota_loops |
-| Phase margin, differential loop | 55 deg | 65.6 deg | 81.4 deg | 59.1 deg |  | ota_loops |
-| Phase margin, CMFB loop | 55 deg | 62.7 deg | 61.9 deg | 57.9 deg |  | ota_loops |
+| Phase margin, differential loop | 55 deg | 66.1 deg | 82.4 deg | 59.4 deg |  | ota_loops |
+| Phase margin, CMFB loop | 55 deg | 62.8 deg | 62.1 deg | 58.0 deg |  | ota_loops |
 | Amplifier offset, sigma | 1.0 mV |  |  |  | 1.07 mV of 10 (unmet) | ota_loops |
-| Amplifier tail margin | 0 mV | 141.7 mV | 30.1 mV | 271.3 mV | 33.9 mV worst of 10 at slow | residue, ota_loops |
+| Amplifier tail margin | 0 mV | 140.1 mV | 28.7 mV | 269.4 mV | 33.9 mV worst of 10 at slow | residue, ota_loops |
 | Comparator offset, sigma | 2.5 mV |  |  |  | 1.48 mV of 10, all within 2.67 mV | comparator_offset |
 | Comparator noise, input-referred (estimate) | 0.5 mV | 251 uV | 210 uV | 311 uV |  | comparator_noise |
-| Top plate 5 ns after sampling, one level after different predecessors | 0.25 LSB | 0.0031 LSB | 0.0030 LSB | 0.0040 LSB |  | memory |
-| Output common mode at the end of amplification | 5 mV | 1.37 mV | 2.35 mV | 2.91 mV |  | cmfb_phases |
-| Conversions until the output common mode stays within 5 mV | 2 | 1 | 2 | 3 (unmet) |  | residue_startup |
-| Conversions lost after power-up, after a reset | 3, 2 | 1, 0 | 2, 0 | 3, 0 |  | residue_startup |
-| CC5 and CC4 settled 5 ns after they move | 0.25 LSB |  | 0.093, 0.078 LSB |  |  | bit_settling |
-| Split gate off to SW1 closing, split 500 ps late | 300 ps | 975 ps | 1501 ps | 724 ps |  | residue |
-| Sampling gate off to preamplifier enable | 0 ps | 375 ps | 632 ps | 269 ps |  | residue |
-| Sampling switch on-resistance, largest | 300 ohm | 206 ohm | 237 ohm | 199 ohm |  | switch_ron |
-| Sampling switch on-resistance spread | 10 % | 13 % (unmet) | 17 % (unmet) | 19 % (unmet) |  | switch_ron |
-| Switch abs(Vgs), abs(Vgd), gate to bulk | 1.32 V |  |  | 1.39, 1.41, 1.39 V (unmet) |  | switch_stress |
-| Switch abs(Vds) | 1.6 V |  | 1.68 V (unmet) | 1.599 V |  | switch_stress |
-| Model against transistors, largest code difference on the ramp | 1 LSB | 1 LSB | 1 LSB | 0 LSB | 1 LSB worst of 3 | ramp |
-| The same on four off-centre levels | 1 LSB | 0 LSB | 1 LSB | 1 LSB |  | ramp |
-| SNDR, model, -1 dBFS near Nyquist | 57 dB |  |  |  | 58.63 dB worst of 9 (3 a corner) | model_fft |
-| SFDR, model (stretch 70 dB) |  |  |  |  | 67.84 dB worst of 9 | model_fft |
-| Missing codes, model code density (DNL -1 LSB) | 0 |  |  |  | 0 in every one of 9; DNL -0.68 to 0.43 LSB, INL within 0.62 LSB | model_fft |
+| Top plate 5 ns after sampling, one level after different predecessors | 0.25 LSB | 0.0040 LSB | 0.0032 LSB | 0.0076 LSB |  | memory |
+| Output common mode at the end of amplification | 5 mV | 1.32 mV | 1.87 mV | 2.74 mV |  | cmfb_phases |
+| Conversions until the output common mode stays within 5 mV | 2 | 1 | 2 | 1 |  | residue_startup |
+| Conversions lost after power-up, after a reset | 3, 2 | 1, 0 | 2, 0 | 1, 0 |  | residue_startup |
+| CC5 and CC4 settled 5 ns after they move | 0.25 LSB |  | 0.184, 0.095 LSB |  |  | bit_settling |
+| Split gate off to SW1 closing, split 500 ps late | 300 ps | 1126 ps | 1515 ps | 857 ps |  | residue |
+| Sampling gate off to preamplifier enable | 0 ps | 513 ps | 645 ps | 397 ps |  | residue |
+| Sampling switch on-resistance, largest | 300 ohm | 175 ohm | 191 ohm | 182 ohm |  | switch_ron |
+| Sampling switch on-resistance spread | 10 % | 2.5 % | 2.2 % | 1.7 % |  | switch_ron |
+| Switch abs(Vgs), abs(Vgd), gate to bulk, thin oxide | 1.32 V |  |  | 1.303, 1.301, 1.288 V |  | switch_stress |
+| Switch thick-oxide devices, largest terminal voltage | 3.3 V |  |  | 1.66 V at any corner |  | switch_stress |
+| Switch abs(Vds), thin oxide | 1.6 V |  | 1.566 V | 1.469 V |  | switch_stress |
+| Model against transistors, largest code difference on the ramp | 1 LSB | 0 LSB | 0 LSB | 0 LSB | 1 LSB worst of 3 | ramp |
+| The same on four off-centre levels | 1 LSB | 0 LSB | 0 LSB | 0 LSB |  | ramp |
+| SNDR, model, -1 dBFS near Nyquist | 57 dB |  |  |  | 57.51 dB worst of 9 (3 a corner) | model_fft |
+| SFDR, model (stretch 70 dB) |  |  |  |  | 65.10 dB worst of 9 | model_fft |
+| Missing codes, model code density (DNL -1 LSB) | 0 |  |  |  | 0 in every one of 9; DNL -0.64 to 0.44 LSB, INL within 0.94 LSB | model_fft |
 | Controller bench failures, unknown outputs after reset | 0 | 0, 0 |  |  |  | logic |
 | Routed controller at 80 MHz: setup and hold slack, route violations | 0 ns, 0 ns, 0 | 0.245 ns, 0.176 ns, 0 |  |  |  | flow |
 
 The noise row comes from `signoff sim signoff/sar_adc.toml comparator_noise --corner
 CORNER`, which no row judges. The array's own row, from `signoff run signoff/cdac.toml`,
 holds the ratio of CC5 and CC4 to Cfb with the extracted coupling within 0.6 % of 144/21:
-it reads 0.16 to 0.31 % over the three corners with five samples each. Each top-plate node's
+it reads 0.14 to 0.40 % over the three corners with five samples each, and the p and n
+totals of every top-plate node differ by less than the printed digit (`cdac_sides`, 0.4 fF). Each top-plate node's
 capacitance by block is in `doc/design_notes.md` (`topplate_account`).
 
 The differential full scale is 1.370 V (LSB 1.338 mV). The top plate carries extracted
 wiring and switch, amplifier and comparator load, which scale the coarse steps to about
-0.86 of the 1.6 VREF that the capacitor ratios alone would give. The whole CI run took
-180 minutes of CPU and 23 minutes 13 seconds of wall time with nine jobs on eight cores,
-within the specification's 30 minutes. The converter's configuration ran its benches for
-19.9 minutes and its planted faults for 2.9 minutes. Of the benches' run time the six ramps
-(transistors and model) take 45 %, the residue gain and start-up benches 17 and 9 %, the
-model's FFT and code density 8 %, the memory bench 8 % and the CMFB phase bench 6 %.
-Two later clean-clone runs of the same benches (befcfb4 and c43e7ad, which changed only
-documents and the helper scripts) gave the same figures in 20 min 55 s and 27 min 9 s
-(162 and 208 CPU-minutes), so the machine's own speed moves the wall time by about a fifth.
+0.86 of the 1.6 VREF that the capacitor ratios alone would give. The CI run of 4ffd5d2 took
+about 25 minutes of wall time with nine jobs on eight cores, and its benches gave every
+figure above, but it failed: the planted Miller fault went uncaught because one of the
+model's parameter decks under that fault stopped on the isolated wells' junction model
+(design notes). The mend that followed was not run through CI.
 
-After power-up the first conversion at typical, two at slow and three at fast are lost, so
-the ramp discards three. A reset in mid-conversion loses only the conversion that it
-interrupts, which gives no code. At ss with bcs passives a reset cost three conversions in
-the last crossing run (see `doc/crossings.md`).
+After power-up the first conversion at typical and fast and two at slow are lost, counted
+from every node at 0 V, so the ramp discards two. A reset in mid-conversion loses only the
+conversion that it interrupts, which gives no code. At ss with bcs passives a reset cost
+three conversions in the last crossing run (see `doc/crossings.md`).
+
+The sampling switch with its bulk on the boost plate and the mirrored array cost the model
+about 1 dB of SNDR and 3 dB of SFDR against the previous release (58.63 and 67.84 dB worst of
+nine), and one mismatch sample's ramp error rose to 1.005 LSB (limit 1.5). The design notes
+give the runs that found the kick capacitor's part in it and set CFD.
 
 What is not met or not built yet is listed, with its reason, in `signoff/pending`.
 `doc/datasheet.md` is generated from the same run by `make datasheet`.

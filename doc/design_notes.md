@@ -278,7 +278,11 @@ from a supply ramp now starts from 0 V as well (see the residue amplifier's star
 fault went uncaught, because the model's amplifier deck at typical, sample 2, stopped on a
 too-small time step in the isolated well's junction model, with Gear and again with the
 trapezoidal repeat. The faulted amplifier rings and lifts the switches' wells. The same deck
-without KLU runs through, so that deck no longer uses it.
+without KLU runs through, so that deck no longer uses it. The next CI run (4ffd5d2) lost the
+same fault at fast, sample 3, in the charge deck, on the same junction model. That deck,
+rerun from the fault's folder without KLU, runs through, so the charge and memory decks,
+which also hold the switches, now run without KLU as well. No CI run has been made with
+that change.
 
 **Top-plate drift at ff, 85 C and 1.14 V.** `bit_settling` now prints the static current of
 each device on the top plates from 115 to 135 ns, after CC5 has moved. At fast_hot_low the
