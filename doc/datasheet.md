@@ -7,7 +7,7 @@ bootstrapped switch then splits the top plate, the residue amplifier drives the 
 eight times the residue, and a 5-bit fine search with one bit of overlap finishes the code on
 the same comparator. The code is clip(16 C + F - 8, 0, 1023).
 
-Every figure below comes from the `signoff run signoff/sar_adc.toml` of 2026-12-24 11:23 UTC, which ended SIGNOFF OPEN. Transistor figures are simulated with the array
+Every figure below comes from the `signoff run signoff/sar_adc.toml` of 2026-12-24 20:26 UTC, which ended SIGNOFF FAIL. Transistor figures are simulated with the array
 drawn and extracted and the other blocks as schematics with junction areas and estimated
 wire loads. Model figures come from the real-number SystemVerilog model, whose parameters
 are taken from short block runs at the same corner and mismatch sample.
@@ -39,51 +39,55 @@ Monte Carlo sections with fixed seeds.
 
 | Parameter | Limit | Unit | typ | slow | fast | Samples | From | Status |
 |---|---|---|---|---|---|---|---|---|
-| Ramp code error after endpoint fit, transistors, typical | at most 1 | LSB | 0.607 |  |  |  | transistors (extracted array, schematic blocks) | met |
-| Ramp code error after endpoint fit, transistors, every corner | at most 1.5 | LSB | 0.607 | 0.664 | 0.378 |  | transistors (extracted array, schematic blocks) | met |
-| Ramp code error after endpoint fit, transistors, mismatch samples at typical; the overlap bit must absorb untrimmed offsets | at most 1.5 | LSB |  |  |  | 0.65 worst of 3 | transistors (extracted array, schematic blocks) | met |
-| Residue gain at the end of the 37.5 ns amplification phase, schematic amplifier with the array as load | at least 7.84, at most 8.16 |  | 8.009 | 7.888 | 8.077 |  | transistors (extracted array, schematic blocks) | met |
+| Ramp code error after endpoint fit, transistors, typical | at most 1 | LSB | 0.518 |  |  |  | transistors (extracted array, schematic blocks) | met |
+| Ramp code error after endpoint fit, transistors, every corner | at most 1.5 | LSB | 0.518 | 0.426 | 0.579 |  | transistors (extracted array, schematic blocks) | met |
+| Ramp code error after endpoint fit, transistors, mismatch samples at typical; the overlap bit must absorb untrimmed offsets | at most 1.5 | LSB |  |  |  | 1.005 worst of 3 | transistors (extracted array, schematic blocks) | met |
+| Residue gain at the end of the 37.5 ns amplification phase, schematic amplifier with the array as load | at least 7.84, at most 8.16 |  | 8.008 | 7.967 | 8.071 |  | transistors (extracted array, schematic blocks) | met |
 | Residue amplifier DC gain | at least 60 | dB | 79.51 | 81.6 | 72.7 |  | transistors (extracted array, schematic blocks) | met |
-| Residue amplifier phase margin, differential loop | at least 55 | deg | 65.57 | 81.42 | 59.05 |  | transistors (extracted array, schematic blocks) | met |
-| Residue amplifier phase margin, common-mode feedback loop | at least 55 | deg | 62.75 | 61.93 | 57.92 |  | transistors (extracted array, schematic blocks) | met |
-| Power from VDD, VREF and VCM while converting, transistors, typical | at most 3 | mW | 0.5282 |  |  |  | transistors (extracted array, schematic blocks) | met |
-| Largest difference between model and transistor codes on the eight-level ramp | at most 1 | LSB | 1 | 1 | 0 |  | model | met |
-| SNDR, 4096-point FFT, -1 dBFS input near Nyquist, 5 MS/s, model, every corner with mismatch samples | at least 57 | dB |  |  |  | 58.63 worst of 9 | model | met |
-| SNDR stretch goal, model | at least 59 | dB |  |  |  | 58.63 worst of 9 | model | unmet (stretch) |
-| SFDR stretch goal, model | at least 70 | dB |  |  |  | 67.84 worst of 9 | model | unmet (stretch) |
+| Residue amplifier phase margin, differential loop | at least 55 | deg | 66.09 | 82.42 | 59.44 |  | transistors (extracted array, schematic blocks) | met |
+| Residue amplifier phase margin, common-mode feedback loop | at least 55 | deg | 62.82 | 62.05 | 58 |  | transistors (extracted array, schematic blocks) | met |
+| Power from VDD, VREF and VCM while converting, transistors, typical | at most 3 | mW | 0.5244 |  |  |  | transistors (extracted array, schematic blocks) | met |
+| Largest difference between model and transistor codes on the eight-level ramp | at most 1 | LSB | 0 | 0 | 0 |  | model | met |
+| SNDR, 4096-point FFT, -1 dBFS input near Nyquist, 5 MS/s, model, every corner with mismatch samples | at least 57 | dB |  |  |  | 57.51 worst of 9 | model | met |
+| SNDR stretch goal, model | at least 59 | dB |  |  |  | 57.51 worst of 9 | model | unmet (stretch) |
+| SFDR stretch goal, model | at least 70 | dB |  |  |  | 65.1 worst of 9 | model | unmet (stretch) |
 | Self-checking controller bench around the model: failed checks | at most 0 |  | 0 |  |  |  | RTL | met |
 | Controller outputs still unknown after reset, Icarus | at most 0 |  | 0 |  |  |  | RTL | met |
 | Worst setup slack of the routed controller at 80 MHz, slow and fast corners, 5% derate | at least 0 | ns | 0.2454 |  |  |  | routed controller | met |
 | Worst hold slack of the routed controller, slow and fast corners, 5% derate | at least 0 | ns | 0.1758 |  |  |  | routed controller | met |
 | Detailed-route violations of the controller | at most 0 |  | 0 |  |  |  | routed controller | met |
-| Differential top plate 5 ns after the sampling edge, input-referred, largest difference between conversions of one held level after a far-low level, itself and a far-high level | at most 0.25 | LSB | 0.00314 | 0.00299 | 0.00404 |  | transistors (extracted array, schematic blocks) | met |
+| Differential top plate 5 ns after the sampling edge, input-referred, largest difference between conversions of one held level after a far-low level, itself and a far-high level | at most 0.25 | LSB | 0.00404 | 0.00321 | 0.00762 |  | transistors (extracted array, schematic blocks) | met |
 | Largest difference between model and transistor codes on the eight-level ramp, mismatch samples at typical, where the groups and offsets of the model exist only with mismatch | at most 1 | LSB |  |  |  | 1 worst of 3 | model | met |
-| Largest difference between model and transistor codes on four held levels 0.1 to 0.45 LSB from their bin centres, where a model error under half an LSB shows | at most 1 | LSB | 0 | 1 | 1 |  | model | met |
+| Largest difference between model and transistor codes on four held levels 0.1 to 0.45 LSB from their bin centres, where a model error under half an LSB shows | at most 1 | LSB | 0 | 0 | 0 |  | model | met |
 | Codes with no hit in the model's code-density ramp (about 63 conversions a code), that is codes with DNL of -1 LSB; DNL and INL are printed beside it | at most 0 |  |  |  |  | 0 worst of 9 | transistors (extracted array, schematic blocks) | met |
-| Conversions from the supply ramp until the output common mode stays within 5 mV of VCM | at most 2 |  | 1 | 2 | 3 |  | transistors (extracted array, schematic blocks) | unmet, pending |
-| Conversions from the supply ramp until each places the input within 1/4 LSB of the settled conversion and has its output common mode within 5 mV of VCM; the ramp discards three | at most 3 |  | 1 | 2 | 3 |  | transistors (extracted array, schematic blocks) | met |
+| Conversions from the supply ramp until the output common mode stays within 5 mV of VCM | at most 2 |  | 1 | 2 | 1 |  | transistors (extracted array, schematic blocks) | met |
+| Conversions from the supply ramp until each places the input within 1/4 LSB of the settled conversion and has its output common mode within 5 mV of VCM; the ramp discards two | at most 3 |  | 1 | 2 | 1 |  | transistors (extracted array, schematic blocks) | met |
 | The same count after a 90 ns reset in mid-conversion, from the first conversion after the reset | at most 2 |  | 0 | 0 | 0 |  | transistors (extracted array, schematic blocks) | met |
-| Output common mode against VCM at the end of amplification, switched steady state with every bottom plate on VCM | at most 5 | mV | 1.375 | 2.347 | 2.913 |  | transistors (extracted array, schematic blocks) | met |
+| Output common mode against VCM at the end of amplification, switched steady state with every bottom plate on VCM | at most 5 | mV | 1.315 | 1.869 | 2.743 |  | transistors (extracted array, schematic blocks) | met |
 | Input-referred offset of the comparator, sigma of the mismatch samples: a bisection over short runs finds the input at the pins between the two decisions of the second strobe after turn-on | at most 2.5 | mV |  |  |  | 1.484 (sigma of 10 samples) | transistors (extracted array, schematic blocks) | met |
 | Input-referred offset of the comparator in every mismatch sample, within three sigmas of its 2.5 mV budget | at least -7.5, at most 7.5 | mV |  |  |  | 2.667 worst of 10 | transistors (extracted array, schematic blocks) | met |
 | Input-referred offset of the amplifier, sigma of the mismatch samples: the bench's DC paths across Cfb close it in unity gain, so its differential input settles at its own offset (0.0 mV without mismatch, and the output follows it within 0.03 mV) | at most 1 | mV |  |  |  | 1.074 (sigma of 10 samples) | transistors (extracted array, schematic blocks) | unmet, pending |
-| Saturation margin of the amplifier's tail at the loop bench's operating point, every mismatch sample | at least 0 | mV |  |  |  | 33.92 worst of 10 | transistors (extracted array, schematic blocks) | met |
-| Saturation margin of the amplifier's tail through the measured conversions | at least 0 | mV | 141.7 | 30.14 | 271.3 |  | transistors (extracted array, schematic blocks) | met |
-| From the split switch's gate below 0.3 V to SW1 closing, split control 500 ps late | at least 300 | ps | 974.6 | 1501 | 724 |  | transistors (extracted array, schematic blocks) | met |
-| From the sampling switch's gate below 0.3 V to the preamplifier's enable | at least 0 | ps | 374.8 | 632 | 269.4 |  | transistors (extracted array, schematic blocks) | met |
+| Saturation margin of the amplifier's tail at the loop bench's operating point, every mismatch sample | at least 0 | mV |  |  |  | 33.94 worst of 10 | transistors (extracted array, schematic blocks) | met |
+| Saturation margin of the amplifier's tail through the measured conversions | at least 0 | mV | 140.1 | 28.7 | 269.4 |  | transistors (extracted array, schematic blocks) | met |
+| From the split switch's gate below 0.3 V to SW1 closing, split control 500 ps late | at least 300 | ps | 1126 | 1515 | 857.6 |  | transistors (extracted array, schematic blocks) | met |
+| From the sampling switch's gate below 0.3 V to the preamplifier's enable | at least 0 | ps | 513 | 645 | 397 |  | transistors (extracted array, schematic blocks) | met |
 | abs(Vgs) of the amplifier's input pair plus its tail's saturation voltage | at most 0.6 | V |  | 0.5856 |  |  | transistors (extracted array, schematic blocks) | met |
 | Bias current that the amplifier sources into the comparator's ibias port | at least 9, at most 11 | uA | 10.01 | 9.959 | 10.06 |  | transistors (extracted array, schematic blocks) | met |
-| CC5 settled to within 1/4 LSB 5 ns after it moves, every other bit on its VCM switch | at most 0.25 | LSB |  | 0.09261 |  |  | transistors (extracted array, schematic blocks) | met |
-| CC4 settled to within 1/4 LSB 5 ns after it moves, every other bit on its VCM switch | at most 0.25 | LSB |  | 0.07833 |  |  | transistors (extracted array, schematic blocks) | met |
-| Largest on-resistance of the sampling switch over the input range | at most 300 | Ohm | 205.6 | 237.1 | 198.6 |  | transistors (extracted array, schematic blocks) | met |
-| Spread of the sampling switch's on-resistance over the input range | at most 10 | % | 13.01 | 17.17 | 18.96 |  | transistors (extracted array, schematic blocks) | unmet, pending |
+| CC5 settled to within 1/4 LSB 5 ns after it moves, every other bit on its VCM switch | at most 0.25 | LSB |  | 0.1843 |  |  | transistors (extracted array, schematic blocks) | met |
+| CC4 settled to within 1/4 LSB 5 ns after it moves, every other bit on its VCM switch | at most 0.25 | LSB |  | 0.09463 |  |  | transistors (extracted array, schematic blocks) | met |
+| Largest on-resistance of the sampling switch over the input range | at most 300 | Ohm | 176 | 191.8 | 182.7 |  | transistors (extracted array, schematic blocks) | met |
+| Spread of the sampling switch's on-resistance over the input range | at most 10 | % | 2.468 | 2.197 | 1.705 |  | transistors (extracted array, schematic blocks) | met |
 | Wrong decisions of the comparator over one frame of 0.5 mV to 400 mV inputs | at most 0 |  | 0 | 0 | 0 |  | transistors (extracted array, schematic blocks) | met |
 | abs(Vgs) of the preamplifier's input pair plus its tail's saturation voltage | at most 600 | mV |  | 586.4 |  |  | transistors (extracted array, schematic blocks) | met |
-| Largest abs(Vgs) of any device of the bootstrapped switch, 1.0 V input | at most 1.32 | V |  |  | 1.392 |  | transistors (extracted array, schematic blocks) | unmet, pending |
-| Largest abs(Vgd) of any device of the bootstrapped switch, 1.0 V input | at most 1.32 | V |  |  | 1.412 |  | transistors (extracted array, schematic blocks) | unmet, pending |
-| Largest abs(Vds) of any device of the bootstrapped switch, 1.0 V input | at most 1.6 | V |  |  | 1.599 |  | transistors (extracted array, schematic blocks) | met |
-| Largest abs(Vds) of any device of the bootstrapped switch at slow, 1.0 V input | at most 1.6 | V |  | 1.68 |  |  | transistors (extracted array, schematic blocks) | unmet, pending |
-| Largest gate-to-bulk voltage of the bootstrapped switch while no channel shields the oxide | at most 1.32 | V |  |  | 1.389 |  | transistors (extracted array, schematic blocks) | unmet, pending |
+| Largest abs(Vgs) of any device of the bootstrapped switch, 1.0 V input | at most 1.32 | V |  |  | 1.303 |  | transistors (extracted array, schematic blocks) | met |
+| Largest abs(Vgd) of any device of the bootstrapped switch, 1.0 V input | at most 1.32 | V |  |  | 1.301 |  | transistors (extracted array, schematic blocks) | met |
+| Largest abs(Vds) of any device of the bootstrapped switch, 1.0 V input | at most 1.6 | V |  |  | 1.469 |  | transistors (extracted array, schematic blocks) | met |
+| Largest abs(Vds) of any device of the bootstrapped switch at slow, 1.0 V input | at most 1.6 | V |  | 1.566 |  |  | transistors (extracted array, schematic blocks) | met |
+| Largest gate-to-bulk voltage of the bootstrapped switch while no channel shields the oxide | at most 1.32 | V |  |  | 1.288 |  | transistors (extracted array, schematic blocks) | met |
+| Largest abs(Vgs) of the switch's thick-oxide devices (xmy, xmp, xmpo), 1.0 V input, against the 3.3 V VGS maximum that the kit's SG13G2 Process Specification gives for L of 0.5 um and more (section 2.5, HV-PMOS) | at most 3.3 | V | 1.606 | 1.657 | 1.566 |  | transistors (extracted array, schematic blocks) | met |
+| Largest abs(Vgd) of the switch's thick-oxide devices (xmy, xmp, xmpo), 1.0 V input, against the 3.3 V VGS maximum that the kit's SG13G2 Process Specification gives for L of 0.5 um and more (section 2.5, HV-PMOS) | at most 3.3 | V | 1.606 | 1.657 | 1.566 |  | transistors (extracted array, schematic blocks) | met |
+| Largest abs(Vds) of the switch's thick-oxide devices (xmy, xmp, xmpo), 1.0 V input, against the 3.3 V supply for which the kit's SG13G2 Process Specification rates the thick oxide (section 1, General Information), with its HV-PMOS characterised at 3.3 V drain (section 2.5) | at most 3.3 | V | 1.606 | 1.657 | 1.566 |  | transistors (extracted array, schematic blocks) | met |
+| Largest gate-to-bulk voltage of the switch's thick-oxide devices (xmy, xmp, xmpo) at any time, 1.0 V input, against the 3.3 V VGS maximum that the kit's SG13G2 Process Specification gives for L of 0.5 um and more (section 2.5, HV-PMOS) | at most 3.3 | V | 1.606 | 1.657 | 1.566 |  | transistors (extracted array, schematic blocks) | met |
 
 The differential full scale is 1.370 V and the LSB 1.338 mV. About 30 units of extracted
 wiring and 15 units of switch, amplifier and comparator load sit on each 240-unit top
@@ -97,15 +101,15 @@ capacitor mismatch of the extracted array and the measured offsets.
 
 | Where | SNDR (dB) | SFDR (dB) | ENOB (bit) |
 |---|---|---|---|
-| fast sample 1 | 59.81 | 73.01 | 9.64 |
-| fast sample 2 | 60.21 | 80.69 | 9.71 |
-| fast sample 3 | 58.90 | 67.84 | 9.49 |
-| slow sample 1 | 58.96 | 71.68 | 9.50 |
-| slow sample 2 | 59.39 | 77.81 | 9.57 |
-| slow sample 3 | 58.63 | 68.57 | 9.45 |
-| typ sample 1 | 59.14 | 73.39 | 9.53 |
-| typ sample 2 | 59.71 | 80.73 | 9.63 |
-| typ sample 3 | 58.72 | 68.17 | 9.46 |
+| fast sample 1 | 57.56 | 65.10 | 9.27 |
+| fast sample 2 | 58.31 | 69.59 | 9.39 |
+| fast sample 3 | 57.51 | 66.97 | 9.26 |
+| slow sample 1 | 57.78 | 66.09 | 9.31 |
+| slow sample 2 | 58.82 | 69.96 | 9.48 |
+| slow sample 3 | 57.88 | 67.40 | 9.32 |
+| typ sample 1 | 57.92 | 65.31 | 9.33 |
+| typ sample 2 | 58.78 | 70.07 | 9.47 |
+| typ sample 3 | 57.97 | 67.06 | 9.34 |
 
 ![Model spectrum](datasheet_spectrum.png)
 
@@ -120,15 +124,15 @@ last transitions. A code with DNL of -1 is missing.
 
 | Where | DNL min (LSB) | DNL max (LSB) | INL max (LSB) | Missing inner codes |
 |---|---|---|---|---|
-| fast sample 1 | -0.29 | 0.24 | 0.39 | 0 |
-| fast sample 2 | -0.13 | 0.19 | 0.30 | 0 |
-| fast sample 3 | -0.29 | 0.43 | 0.56 | 0 |
-| slow sample 1 | -0.40 | 0.21 | 0.49 | 0 |
-| slow sample 2 | -0.62 | 0.16 | 0.51 | 0 |
-| slow sample 3 | -0.68 | 0.17 | 0.62 | 0 |
-| typ sample 1 | -0.29 | 0.17 | 0.42 | 0 |
-| typ sample 2 | -0.25 | 0.16 | 0.37 | 0 |
-| typ sample 3 | -0.48 | 0.29 | 0.55 | 0 |
+| fast sample 1 | -0.41 | 0.44 | 0.71 | 0 |
+| fast sample 2 | -0.48 | 0.40 | 0.48 | 0 |
+| fast sample 3 | -0.35 | 0.40 | 0.72 | 0 |
+| slow sample 1 | -0.62 | 0.19 | 0.93 | 0 |
+| slow sample 2 | -0.62 | 0.19 | 0.75 | 0 |
+| slow sample 3 | -0.64 | 0.19 | 0.94 | 0 |
+| typ sample 1 | -0.44 | 0.22 | 0.71 | 0 |
+| typ sample 2 | -0.62 | 0.17 | 0.53 | 0 |
+| typ sample 3 | -0.48 | 0.25 | 0.74 | 0 |
 
 ![Model DNL and INL](datasheet_linearity.png)
 
@@ -180,17 +184,10 @@ symmetrically about the centre, and VCM shields between the left, fine and feedb
 
 | Item | Reason |
 |---|---|
-| sar_adc:spec:ota_offset | sigma 1.07 mV over 10 samples at typ against 1.0 mV (0.77 mV from the same seeds before the amplifier gained its CMFB reset-ordering and dummy devices); a one-run threshold sensitivity gives 0.91 mV by design, mostly the input pair (0.49 mV a device) and the loads m3 (0.37 mV a device), so the budget has no margin; proposed mend, not built: loads and their replica at four times the area |
-| sar_adc:spec:switch_vgs | 1.39 V at fast against 1.32 V: edges kick the switch's gate-sense and gate-discharge nodes 60 to 130 mV past the rails (latch-protected switch 1.34 V, classic switch 1.45 V, with a sense capacitor 1.39 V) |
-| sar_adc:spec:switch_vgd | 1.41 V at fast against 1.32 V: the boost capacitor's bottom plate dips about 0.1 V below ground at turn-on and turn-off (latch-protected switch 1.37 V) |
-| sar_adc:spec:switch_vgb | 1.39 V at fast against 1.32 V: the same kicks, on the gate-drive devices while they are off (latch-protected switch 1.39 V) |
-| sar_adc:spec:switch_ron_spread | 13 % at typical, 17 % at slow and 19 % at fast against 10 %: the body effect raises the NMOS threshold with the input, and the PMOS helper flattens only the top of the range |
-| sar_adc:spec:cmfb_startup | 3 conversions at fast against 2: the supply ramp leaves the output common mode 459 mV low, and it is -84, -10.6 and -3.7 mV after the first three conversions (attempts: Cr 150 to 300 fF in the first landing, ordered CMFB reset gates with a ctrl dummy pair, Cr 300 fF again, which fixed fast but collapsed the outputs after a reset at slow and at ss with bcs passives); the ramp discards three |
-| sar_adc:spec:switch_vds_slow | 1.68 V at slow against 1.6 V: the gate-discharge cascode's source sits one cold ss threshold below vdd while the boosted gate is near 2.1 V; a PMOS that holds that node at vdd while the switch is on is the proposed mend, not yet built |
-| crossing_switch_stress | at the crossings abs(Vds) reads 1.62 to 1.68 V, abs(Vgd) 1.29 to 1.41 V, gate to bulk 1.30 to 1.39 V and the on-resistance spread 13 to 22 %, with the causes of the switch rows above (doc/crossings.md) |
-| crossing_bit_settle_cc5 | 0.306 LSB against 0.25 at ff, 85 C, 1.14 V: the top plate drifts 0.8 mV over 30 ns after the step with the comparator's hot input current, and a 25 % wider VCM switch read 0.357 LSB, so the bench's reading against the value at 15 ns is what misses |
-| crossing_cmfb_startup | 3 conversions against 2 at ff and at ss, both 85 C and 1.14 V, as at fast; the ramp discards three |
-| crossing_reset_recovery | 3 conversions lost after a reset in mid-conversion at ss, -20 C, 1.14 V with bcs passives, against 2: the amplifier's outputs sit at ground for one conversion (doc/crossings.md) |
+| sar_adc:spec:ota_offset | sigma 1.07 mV over 10 samples at typ against 1.0 mV; by design 0.91 mV, mostly the input pair (0.49 mV a device) and the loads m3 (0.37 mV a device). Attempts: loads and replica at four times the area with Cr 300 fF and the clamps' wells on their sources (0.92 mV, but the outputs relaxed between the rails at slow and at ss with bcs passives, cmfb_startup 5); loads at twice the area, and a replica at 20 uA (the same relaxation, and 50.7 deg CMFB margin at fast); the input pair at 30 um2 a device (0.91 mV, but the amplifier rang in reset at fast and lost 4 conversions at power-up). The reset loop needs a bench of its own before the next attempt (doc/design_notes.md) |
+| crossing_bit_settle_cc5 | 0.288 LSB against 0.25 at ff, 85 C, 1.14 V: the top plate drifts after CC5 moves; the bench's current printout puts picoamperes in the off sampling switch and sums the top-plate devices' static currents to under 1.5 nA, against 13 to 42 nA for the drift, so it is no leakage from the input, and the comparator's tail moves 0.36 mV over the same 20 ns |
+| crossing_cmfb_startup | 3 conversions against 2 at ss, -20 C, 1.14 V with bcs passives (2 at ff and ss, 85 C, 1.14 V): the first conversion's outputs sit near ground; attempts as under ota_offset, and Cr 300 fF with the clamps' wells on their sources, which relaxed between the rails there |
+| crossing_reset_recovery | 3 conversions lost after a reset in mid-conversion at ss, -20 C, 1.14 V with bcs passives, against 2: the amplifier's outputs sit at ground for the first conversion after the reset (-472 mV common mode), with or without the clamps' wells on their sources (doc/crossings.md) |
 
 ## Changes from the 65 nm design
 
