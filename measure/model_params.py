@@ -726,16 +726,24 @@ LONGEST_FIRST = ["memory", "charge", "amplifier", "capacitance", "comparator_off
                  "amplifier_noise", "comparator_noise"]
 
 
+# The decks that hold the switches' isolated wells take their integration from @integration@:
+# trapezoidal at reltol 1e-3 first, and once more with Gear at reltol 1e-4 if the first run stops
+# on a too-small time step (the wells' junction model can stall Newton's iteration when the
+# amplifier rings). Only such a repeat costs the slower setting.
+INTEGRATION = "reltol=1e-3"
+REPEAT_INTEGRATION = "method=gear reltol=1e-4"
+
+
 def run_one(name, template, values, workdir):
-    """One parameter deck; Gear's too-small step on a deck that allows it repeats the deck
-    with trapezoidal integration. Returns the log, the CPU seconds and whether it repeated."""
+    """One parameter deck; a too-small time step on a deck that allows it repeats the deck
+    with Gear at reltol 1e-4. Returns the log, the CPU seconds and whether it repeated."""
     try:
         log, cpu = run_deck(name, fill(template, values), workdir)
         return log, cpu, False
     except ParameterError as error:
         if "@integration@" not in template or "timestep too small" not in str(error).lower():
             raise
-    log, cpu = run_deck(name, fill(template, {**values, "integration": "method=trap"}), workdir)
+    log, cpu = run_deck(name, fill(template, {**values, "integration": REPEAT_INTEGRATION}), workdir)
     return log, cpu, True
 
 
@@ -755,13 +763,13 @@ def run_all(setting, workdir, runs=RUNS, parallel=PARALLEL_RUNS):
         futures = {}
         for name in order:
             template = (DECKS / ("%s.sp" % name)).read_text()
-            values = {**common, **extra.get(name, {}), "integration": ""}
+            values = {**common, **extra.get(name, {}), "integration": INTEGRATION}
             futures[name] = pool.submit(run_one, name, template, values, workdir)
         # leaving the pool waits for every deck, so no ngspice outlives a failed one
         for name in runs:
             logs[name], cpu[name], repeated = futures[name].result()
             if repeated:
-                print("%s: Gear stopped on a too-small time step, repeated with trapezoidal integration" % name)
+                print("%s: stopped on a too-small time step, repeated with Gear at reltol 1e-4" % name)
     same_draw(logs)
     return logs, cpu
 

@@ -141,7 +141,7 @@ def test_charge_plan_spreads_and_balances():
 
 
 def test_charge_deck_gets_every_marker():
-    common = {name: "x" for name in ("header", "netlist", "front_end_blocks", "supplies")}
+    common = {name: "x" for name in ("header", "netlist", "front_end_blocks", "supplies", "integration")}
     template = (model_params.DECKS / "charge.sp").read_text()
     deck = model_params.fill(template, {**common, **model_params.charge_controls(model_params.charge_plan())})
     assert "@" not in deck.replace("@n.", "")
@@ -567,3 +567,37 @@ def test_klu_in_transient_decks_only():
 def test_amplifier_noise_from_one_fft_bin():
     text = (model_params.DECKS / "amplifier_noise.sp").read_text()
     assert "noise v(xadc.fine_p, xadc.fine_n) vin dec 10 1.2k 10g" in text
+
+
+# A deck that stops on a too-small time step is run once more with another integration.
+
+@pytest.mark.parametrize("deck", ["amplifier.sp", "charge.sp", "memory.sp"])
+def test_switch_decks_take_their_integration_from_the_marker(deck):
+    options = [line for line in (model_params.DECKS / deck).read_text().splitlines()
+               if line.startswith(".option")]
+    assert len(options) == 1 and "@integration@" in options[0] and "reltol" not in options[0]
+
+
+def test_too_small_step_repeats_with_gear(monkeypatch, tmp_path):
+    seen = []
+
+    def run_deck(name, text, workdir):
+        option = [line for line in text.splitlines() if line.startswith(".option")][0]
+        seen.append(option)
+        if len(seen) == 1:
+            raise model_params.ParameterError("charge: ngspice reported: doAnalyses: TRAN:  Timestep too small")
+        return "log", 1.0
+
+    monkeypatch.setattr(model_params, "run_deck", run_deck)
+    template = ".option rshunt=1e12 @integration@\n"
+    log, cpu, repeated = model_params.run_one("charge", template, {"integration": model_params.INTEGRATION}, tmp_path)
+    assert repeated and seen == [".option rshunt=1e12 reltol=1e-3", ".option rshunt=1e12 method=gear reltol=1e-4"]
+
+
+def test_other_deck_error_is_not_repeated(monkeypatch, tmp_path):
+    def run_deck(name, text, workdir):
+        raise model_params.ParameterError("charge: ngspice reported: singular matrix")
+
+    monkeypatch.setattr(model_params, "run_deck", run_deck)
+    with pytest.raises(model_params.ParameterError, match="singular"):
+        model_params.run_one("charge", ".option @integration@\n", {"integration": "reltol=1e-3"}, tmp_path)

@@ -276,13 +276,31 @@ from a supply ramp now starts from 0 V as well (see the residue amplifier's star
 
 **Well junctions under a ringing amplifier.** In the CI run of 86d2dfe the planted Miller
 fault went uncaught, because the model's amplifier deck at typical, sample 2, stopped on a
-too-small time step in the isolated well's junction model, with Gear and again with the
-trapezoidal repeat. The faulted amplifier rings and lifts the switches' wells. The same deck
-without KLU runs through, so that deck no longer uses it. The next CI run (4ffd5d2) lost the
-same fault at fast, sample 3, in the charge deck, on the same junction model. That deck,
-rerun from the fault's folder without KLU, runs through, so the charge and memory decks,
-which also hold the switches, now run without KLU as well. No CI run has been made with
-that change.
+too-small time step in the isolated well's junction model. The same deck without KLU ran
+through, so that deck dropped KLU. The next CI run (4ffd5d2) lost the same fault at fast,
+sample 3, in the charge deck, on the same junction model, and the charge and memory decks
+dropped KLU as well. The run after that (dc8142d) lost it at fast, sample 2, in the charge
+deck without KLU, at 439.3 ns, again naming the p-side sampling switch's well junction.
+
+That deck, rerun from the fault's folder, stops at the same instant. Its nodes there are
+unremarkable: x at 0.55 V against vdd at 1.26 V (every well junction reverse biased), the
+amplifier's outputs falling at about 40 mV/ns. With the isolbox instances taken out, or
+with the junction's 500 kOhm series resistance taken out of a local copy of the kit's model,
+it runs through, so the stall is that model's internal node (a series resistance to a node
+without charge) under Newton's iteration. It ran through as well with the deck's largest
+step at 1 ns, with abstol at 1e-11, and with Gear at reltol 1e-4 (the kit's note), and stopped
+with Gear alone, with 40 iterations a step, and with a 1 GOhm node shunt, so the stall comes
+and goes with the step sequence and no setting is proven to avoid it. The earlier repeat of
+the amplifier and memory decks was a no-op: those decks never set Gear, so their "trapezoidal
+repeat" ran the same integration twice, and the charge deck had no repeat. Now all three
+decks run trapezoidal at reltol 1e-3 and, if one stops on a too-small step, once more with
+Gear at reltol 1e-4, which costs about 35 s of CPU against 20 s and only when it is needed.
+This is a measure in the simulation, not in the circuit: the junctions are the kit's model
+and stay. With the fault applied to a copy, `signoff sim` of model_fft at its nine corners and
+samples gave a value in every run (SNDR 42.1 to 46.8 dB against 57); two decks were repeated,
+the charge deck at fast, sample 2, and the amplifier deck at typical, sample 3, and both ran
+through on the repeat. Without the fault the first setting is what the decks ran before, so
+their figures do not move.
 
 **Top-plate drift at ff, 85 C and 1.14 V.** `bit_settling` now prints the static current of
 each device on the top plates from 115 to 135 ns, after CC5 has moved. At fast_hot_low the
