@@ -20,7 +20,7 @@ three to amplify and five fine decisions. The code is clip(16 C + F - 8, 0, 1023
 ## Results
 
 Every figure below except the comparator's noise comes from one CI run (`.ci/run` on a
-clean clone of commit 4ffd5d2), that is `signoff run signoff/sar_adc.toml`. The split
+clean clone of commit 364325e), that is `signoff run signoff/sar_adc.toml`. The split
 array is drawn and extracted (its `layout` key in `signoff/sar_adc.toml`), so every bench
 simulates the extracted array, and the other blocks are schematics with junction areas and
 estimated wire loads, among them the wires between the array's ports and the other blocks
@@ -72,11 +72,12 @@ capacitance by block is in `doc/design_notes.md` (`topplate_account`).
 
 The differential full scale is 1.370 V (LSB 1.338 mV). The top plate carries extracted
 wiring and switch, amplifier and comparator load, which scale the coarse steps to about
-0.86 of the 1.6 VREF that the capacitor ratios alone would give. The CI run of 4ffd5d2 took
-about 25 minutes of wall time with nine jobs on eight cores, and its benches gave every
-figure above, but it failed: the planted Miller fault went uncaught because one of the
-model's parameter decks under that fault stopped on the isolated wells' junction model
-(design notes). The mend that followed was not run through CI.
+0.86 of the 1.6 VREF that the capacitor ratios alone would give. The CI run of 364325e took
+about 25 minutes of wall time with nine jobs on eight cores and ended SIGNOFF OPEN, with
+the amplifier's offset as its one open row (listed in `signoff/pending`); every planted
+fault was caught. Under the planted Miller fault two of the model's parameter decks stopped
+on the isolated wells' junction model and ran through on their repeat with Gear (design
+notes).
 
 After power-up the first conversion at typical and fast and two at slow are lost, counted
 from every node at 0 V, so the ramp discards two. A reset in mid-conversion loses only the

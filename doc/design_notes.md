@@ -300,7 +300,9 @@ and stay. With the fault applied to a copy, `signoff sim` of model_fft at its ni
 samples gave a value in every run (SNDR 42.1 to 46.8 dB against 57); two decks were repeated,
 the charge deck at fast, sample 2, and the amplifier deck at typical, sample 3, and both ran
 through on the repeat. Without the fault the first setting is what the decks ran before, so
-their figures do not move.
+their figures do not move. The CI run of 364325e (clean clone, empty HOME, 24.7 min) repeated
+the same two decks under the fault, caught it, and gave every unfaulted figure as the run of
+4ffd5d2 did, with no repeat outside the fault.
 
 **Top-plate drift at ff, 85 C and 1.14 V.** `bit_settling` now prints the static current of
 each device on the top plates from 115 to 135 ns, after CC5 has moved. At fast_hot_low the
