@@ -726,10 +726,13 @@ LONGEST_FIRST = ["memory", "charge", "amplifier", "capacitance", "comparator_off
                  "amplifier_noise", "comparator_noise"]
 
 
-# The decks that hold the switches' isolated wells take their integration from @integration@:
-# trapezoidal at reltol 1e-3 first, and once more with Gear at reltol 1e-4 if the first run stops
-# on a too-small time step (the wells' junction model can stall Newton's iteration when the
-# amplifier rings). Only such a repeat costs the slower setting.
+# The decks that hold the switches' isolated wells (amplifier, charge, memory) take their
+# integration from @integration@: trapezoidal at reltol 1e-3, as in the ramp, and once more with
+# Gear at reltol 1e-4 if that run stops on a too-small time step. The kit's well junction model
+# (a 500 kOhm series resistance to an internal node without charge) can stall Newton's
+# iteration when a ringing amplifier disturbs the nodes, as under the planted Miller fault; no
+# setting was found that always avoids it (doc/design_notes.md). Only a repeat costs the slower
+# setting. These decks run without KLU, which stalled on the same model in two CI runs.
 INTEGRATION = "reltol=1e-3"
 REPEAT_INTEGRATION = "method=gear reltol=1e-4"
 

@@ -81,8 +81,8 @@ xdfb fine vcm cdac_g4
 xdfc fine vcm cdac_g2
 
 * Cfb, 21 of its 24 units, top plate on the summing node
-* With this trim and the estimated wires the extracted array gives 7.908 and 8.017 at slow
-* and typical (residue bench on the mirrored array; fast not yet rerun).
+* With this trim and the estimated wires the extracted array gives a residue gain of 8.008,
+* 7.967 and 8.071 at typical, slow and fast (residue bench, CI run of 364325e).
 xfba fbin fbout cdac_g16
 xfbb fbin fbout cdac_g4
 xfbc fbin fbout cdac_unit

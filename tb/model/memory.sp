@@ -77,11 +77,8 @@ xload_p load_y cmp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2
 
 * reltol 1e-3 as in the ramp; both reads of the repeated level follow the same trajectory
 * 1 TOhm on every node for the initial operating point, where the top plates float
-* The option line below is filled in trapezoidal at reltol 1e-3 (as in the ramp). A run that stops on a
-* too-small time step is repeated once with Gear at reltol 1e-4: the isolated wells' junction
-* model (a 500 kOhm series resistance to an internal node without charge) can stall Newton's
-* iteration at any step when a ringing amplifier disturbs the nodes (the planted Miller fault).
-* KLU is left out: it stalled on the same model in two CI runs, ngspice's own solver in one.
+* Integration and reltol come from INTEGRATION in measure/model_params.py, which says why a
+* run stopped on a too-small step is repeated; no KLU (it stalled on the wells' junctions)
 .option rshunt=1e12 @integration@
 .save v(samp) v(left_p) v(left_n) v(fine_p) v(fine_n) v(vinp) v(vinn)
 

@@ -85,8 +85,8 @@ conversion that it interrupts, which gives no code. At ss with bcs passives a re
 three conversions in the last crossing run (see `doc/crossings.md`).
 
 The sampling switch with its bulk on the boost plate and the mirrored array cost the model
-about 1 dB of SNDR and 3 dB of SFDR against the previous release (58.63 and 67.84 dB worst of
-nine), and one mismatch sample's ramp error rose to 1.005 LSB (limit 1.5). The design notes
+about 1 dB of SNDR and 3 dB of SFDR against the CI run of ed68a4b (58.63 and 67.84 dB worst
+of nine), and one mismatch sample's ramp error rose to 1.005 LSB (limit 1.5). The design notes
 give the runs that found the kick capacitor's part in it and set CFD.
 
 What is not met or not built yet is listed, with its reason, in `signoff/pending`.
