@@ -278,8 +278,8 @@ finding whose cover is still to come says so, and its row stands in ``signoff/pe
      - Each top-plate device's current printed at that crossing, and the source mended
        if it is the input.
      - ``bit_settling`` prints each top-plate device's current. The off sampling switch
-       carries picoamperes, so the drift is no leakage from the input.
-       ``crossing_bit_settle_cc5`` stands in ``signoff/pending``.
+       carries picoamperes, so the drift is no leakage from the input. With the 3.4 fF
+       kick capacitor and CFD 14 the crossing reads 0.247 LSB, met by 0.003 LSB.
    * - R19
      - A residue run of 13 frames is twice a ramp, so merging the ramps alone still left
        CI at about 37 minutes.

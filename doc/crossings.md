@@ -48,8 +48,8 @@ amplifier changes, and was not repeated. The array's own bench, `tb/cdac_ratio.s
 Columns are the corners in the order of the table above. A figure in bold misses its row.
 
 **Sampling switch** (`switch_ron`, `switch_stress`). This table was run again on the
-switch of commit 086f857, with its sampling device in the isolated p-well, the thick-oxide
-gate drive, the turn-off kick and the discharge resistor (see the design notes), as schematic
+switch of commit ebd7dd1, with its sampling device in the isolated p-well, the thick-oxide
+gate drive, the 3.4 fF turn-off kick and the discharge resistor (see the design notes), as schematic
 runs of `signoff sim crossings/sar_adc.toml switch_ron switch_stress --corner CORNER --samples 0`.
 The switch benches load the switch with MIM capacitors and hold no array, so the notes on
 the array above do not apply to them. Every switch row is met at every crossing. Before
@@ -59,14 +59,14 @@ these changes the same crossings read an on-resistance spread of 13 to 22 %, abs
 | Figure | Row | slow | fast_hot_low | slow_hot_low | slow_mos_fast_passives | fast_mos_slow_passives |
 |---|---|---|---|---|---|---|
 | On-resistance, largest | 300 ohm | 192 | 206 | 225 | 195 | 181 |
-| On-resistance spread | 10 % | 2.3 | 2.4 | 1.9 | 3.9 | 1.4 |
-| abs(Vgs), thin oxide | 1.32 V | 1.205 | 1.180 | 1.190 | 1.205 | 1.299 |
-| abs(Vgd), thin oxide | 1.32 V | 1.205 | 1.175 | 1.190 | 1.205 | 1.296 |
-| abs(Vds), thin oxide | 1.6 V | 1.564 | 1.414 | 1.500 | 1.562 | 1.454 |
-| Gate to bulk, no channel, thin oxide | 1.32 V | 1.142 | 1.171 | 1.190 | 1.143 | 1.289 |
-| Largest terminal voltage, thick oxide | 3.3 V | 1.70 | 1.56 | 1.68 | 1.67 | 1.67 |
-| Boost plate less input at sampling, 1.0 V input | | -40.6 mV | -48.4 mV | -41.3 mV | -48.9 mV | -44.5 mV |
-| Boost plate less input at sampling, 0.08 V input | | -39.6 mV | -60.7 mV | -43.3 mV | -48.0 mV | -66.9 mV |
+| On-resistance spread | 10 % | 2.2 | 2.3 | 1.8 | 3.8 | 1.4 |
+| abs(Vgs), thin oxide | 1.32 V | 1.205 | 1.180 | 1.191 | 1.205 | 1.299 |
+| abs(Vgd), thin oxide | 1.32 V | 1.205 | 1.175 | 1.190 | 1.205 | 1.297 |
+| abs(Vds), thin oxide | 1.6 V | 1.566 | 1.408 | 1.495 | 1.563 | 1.454 |
+| Gate to bulk, no channel, thin oxide | 1.32 V | 1.145 | 1.171 | 1.191 | 1.150 | 1.289 |
+| Largest terminal voltage, thick oxide | 3.3 V | 1.66 | 1.50 | 1.63 | 1.62 | 1.59 |
+| Boost plate less input at sampling, 1.0 V input | | -44.1 mV | -54.8 mV | -45.5 mV | -52.4 mV | -53.2 mV |
+| Boost plate less input at sampling, 0.08 V input | | -44.5 mV | -70.9 mV | -49.5 mV | -53.0 mV | -86.7 mV |
 
 The sampling instant in the last two lines is where the falling gate crosses the boost
 plate plus 0.4 V.
@@ -79,8 +79,12 @@ at 15 ns.
 | CC5 | 0.25 LSB | 0.160 | **0.306** | 0.131 | 0.060 | 0.236 |
 | CC4 | 0.25 LSB | 0.080 | 0.160 | 0.082 | 0.096 | 0.097 |
 
-On the mirrored array with the present switch (CDum 8) the bench reads 0.211 and 0.095 LSB at
-slow and **0.288** and 0.149 LSB at fast_hot_low. The other crossings were not rerun.
+On the mirrored array with the switch's earlier 6 fF kick capacitor (CDum 8, CFD 12) the
+bench read 0.211 and 0.095 LSB at slow and **0.288** and 0.149 LSB at fast_hot_low. With the
+3.4 fF capacitor and the trim CDum 11, CFD 14, Cfb 21 (commit ebd7dd1, `signoff sim
+crossings/sar_adc.toml bit_settling --corner fast_hot_low --samples 0`) it reads 0.247 and
+0.117 LSB at fast_hot_low, met by 0.003 LSB, and CI reads 0.184 and 0.095 LSB at slow. The
+other crossings were not rerun.
 
 **Comparator** (`comparator`). It decides every input of the frame at every crossing.
 
@@ -135,8 +139,9 @@ The converter's decks now start with every node at 0 V (uic), because ngspice's 
 point with the switches' isolated wells fails at -20 C. From that start, on the switch with
 its bulk on the boost plate and CDum 8, `residue_startup` reads (common mode, lost at
 power-up, lost after the reset) 2, 2, 0 at fast_hot_low and 3, 3, 3 at slow_mos_fast_passives,
-against 1, 1, 0 at typical, 2, 2, 0 at slow and 1, 1, 0 at fast. The other crossings were
-not rerun from that start.
+against 1, 1, 0 at typical, 2, 2, 0 at slow and 1, 1, 0 at fast. Run again at commit ebd7dd1
+(3.4 fF kick, CDum 11, CFD 14) the two crossings read the same, 2, 2, 0 and 3, 3, 3. The other
+crossings were not rerun from that start.
 
 At ss with bcs passives the amplifier works in the converter's sequence, but a reset in
 mid-conversion leaves its outputs at ground for the next conversion (output common mode
@@ -205,7 +210,9 @@ plates from 15 to 35 ns after CC5 moves. The off sampling switch carries 1.7 pA 
 0.4 pA (n), and the currents of the open SW1 and SW2 (19 to 25 nA) nearly cancel on each
 side, so the static sum is under 1.5 nA against the 13 to 42 nA that the drift needs. The
 drift is therefore no leakage from the input, and the comparator's tail moves 0.36 mV over
-the same time. It is listed in `signoff/pending` as `crossing_bit_settle_cc5`.
+the same time. At commit ebd7dd1 the crossing reads 0.247 LSB (CC5 step 327.4 mV, drift
+0.235 mV from 15 to 35 ns), so it is met, by 0.003 LSB, and is no longer in
+`signoff/pending`; its carrier is still not found.
 
 **CMFB start-up.** From ngspice's operating point the output common mode needed three
 conversions to stay within 5 mV of VCM at fast_hot_low, as at the locked fast corner, against

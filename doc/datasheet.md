@@ -7,7 +7,7 @@ bootstrapped switch then splits the top plate, the residue amplifier drives the 
 eight times the residue, and a 5-bit fine search with one bit of overlap finishes the code on
 the same comparator. The code is clip(16 C + F - 8, 0, 1023).
 
-Every figure below comes from the `signoff run signoff/sar_adc.toml` of 2026-12-24 22:26 UTC, which ended SIGNOFF OPEN. Transistor figures are simulated with the array
+Every figure below comes from the `signoff run signoff/sar_adc.toml` of 2026-12-24 22:53 UTC, which ended SIGNOFF OPEN. Transistor figures are simulated with the array
 drawn and extracted and the other blocks as schematics with junction areas and estimated
 wire loads. Model figures come from the real-number SystemVerilog model, whose parameters
 are taken from short block runs at the same corner and mismatch sample.
@@ -185,7 +185,6 @@ symmetrically about the centre, and VCM shields between the left, fine and feedb
 | Item | Reason |
 |---|---|
 | sar_adc:spec:ota_offset | sigma 1.07 mV over 10 samples at typ against 1.0 mV; by design 0.91 mV, mostly the input pair (0.49 mV a device) and the loads m3 (0.37 mV a device). Attempts: loads and replica at four times the area with Cr 300 fF and the clamps' wells on their sources (0.92 mV, but the outputs relaxed between the rails at slow and at ss with bcs passives, cmfb_startup 5); loads at twice the area, and a replica at 20 uA (the same relaxation, and 50.7 deg CMFB margin at fast); the input pair at 30 um2 a device (0.91 mV, but the amplifier rang in reset at fast and lost 4 conversions at power-up). The reset loop needs a bench of its own before the next attempt (doc/design_notes.md) |
-| crossing_bit_settle_cc5 | 0.288 LSB against 0.25 at ff, 85 C, 1.14 V: the top plate drifts after CC5 moves; the bench's current printout puts picoamperes in the off sampling switch and sums the top-plate devices' static currents to under 1.5 nA, against 13 to 42 nA for the drift, so it is no leakage from the input, and the comparator's tail moves 0.36 mV over the same 20 ns |
 | crossing_cmfb_startup | 3 conversions against 2 at ss, -20 C, 1.14 V with bcs passives (2 at ff and ss, 85 C, 1.14 V): the first conversion's outputs sit near ground; attempts as under ota_offset, and Cr 300 fF with the clamps' wells on their sources, which relaxed between the rails there |
 | crossing_reset_recovery | 3 conversions lost after a reset in mid-conversion at ss, -20 C, 1.14 V with bcs passives, against 2: the amplifier's outputs sit at ground for the first conversion after the reset (-472 mV common mode), with or without the clamps' wells on their sources (doc/crossings.md) |
 

@@ -236,7 +236,10 @@ with the old switch (row limit 0.25). On the mirrored array `bit_settling` at sl
 0.151 LSB with the old switch and 0.211 LSB with the 6 fF switch, and 0.288 LSB at ff, 85 C
 and 1.14 V (0.307 before). Taking xmpc's gate from y instead of vdd, so that pg follows the
 top plate through a fully on cascode, read 0.193 LSB at slow but put 1.35 V on xmpc's gate
-and 1.46 V from its gate to bulk, so xmpc keeps its gate on vdd.
+and 1.46 V from its gate to bulk, so xmpc keeps its gate on vdd. With the 3.4 fF capacitor
+below and CFD 14 the bench reads 0.184 LSB at slow (CI run of 364325e) and 0.247 LSB at ff,
+85 C and 1.14 V (a `signoff sim` of crossings/sar_adc.toml at ebd7dd1), which meets the row by
+0.003 LSB.
 
 **The kick bent the held top plate at slow.** The first CI run with this switch (4d76996)
 met every row, but the model's switch fit at slow turned from k3 = +0.0039 to -0.0105 per V2
