@@ -46,7 +46,7 @@ residue: rtl layout
 # over range at typical; outside CI, results in doc/crossings.md
 CROSSINGS := crossings/sar_adc.toml
 CROSSING_CORNERS := slow fast_hot_low slow_hot_low slow_mos_fast_passives fast_mos_slow_passives
-CROSSING_BENCHES := switch_ron switch_stress bit_settling comparator ota_loops residue residue_startup
+CROSSING_BENCHES := switch_ron switch_stress bit_settling comparator ota_loops residue residue_overrange residue_startup
 CROSSING_OUT ?= build/crossings
 
 crossings: rtl layout

@@ -29,7 +29,8 @@ class Frames:
         return [k for k in range(self.count) if k != self.interrupted]
 
 
-# tb/residue.sp: four conversions from the supply ramp, then four residues for the gain
+# tb/residue.sp and tb/residue_overrange.sp: four conversions from the supply ramp (the last
+# of them over range in the second), then four residues for the gain
 GAIN_BENCH = Frames(8, warm_up=range(4), gain=range(4, 8))
 
 # tb/residue_startup.sp: four from the supply ramp, one on another level, one cut short by a
