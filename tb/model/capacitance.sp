@@ -70,8 +70,14 @@ vbn1 xadc.bn1 0 {vcm}
 vbn0 xadc.bn0 0 {vcm}
 
 * The CMFB and bootstrap nodes reach only capacitors and gates, so every node gets 1 TOhm
-* to ground for the operating point.
-.option rshunt=1e12
+* to ground for the operating point. The amplifier's sense node ctrl also gets 20 MOhm from
+* each output, as in the loop bench, which puts the amplifier at its switched steady state;
+* with the shunts alone the operating point had the outputs at vdd. Newton's iteration then
+* stalls at some samples on the switches' well junctions unless gmin is raised to 1e-10 S,
+* which moves no figure of this deck in its fourth digit.
+rdcsp xadc.xamp.ctrl xadc.fbout_p 20meg
+rdcsn xadc.xamp.ctrl xadc.fbout_n 20meg
+.option rshunt=1e12 gmin=1e-10
 .control
 set num_threads=1
 set numdgt=10
