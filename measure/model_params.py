@@ -316,7 +316,9 @@ def run_deck(name, text, workdir):
     log = workdir / ("%s.log" % name)
     deck.write_text(text)
     with open(log, "w") as output:
-        returncode, cpu = child.run([NGSPICE, "-b", deck.name], workdir, output)
+        # Line-buffered, so that a note on stderr (gmin stepping, say) lands between the
+        # echoed result lines instead of inside one.
+        returncode, cpu = child.run(["stdbuf", "-oL", NGSPICE, "-b", deck.name], workdir, output)
     if not log.exists():
         raise ParameterError("%s: ngspice left no log" % name)
     output_text = log.read_text(errors="replace")
