@@ -324,3 +324,9 @@ finding whose cover is still to come says so, and its row stands in ``signoff/pe
        model carries what remains as a parameter from a short run.
      - Own row ``memory_topplate`` at every corner (``tb/memory.sp``),
        ``model_agreement_off_centre`` and ``sndr``.
+   * - R33
+     - After one 1.0 V over-range conversion at ss, 1.14 V, 85 C the amplifier cycled
+       between the rails in reset, and the residue gain read 7.78.
+     - Serious
+     - A Miller capacitor switched in during reset.
+     - ``residue_gain_after_overrange``, ``output_cm_after_overrange``, at the crossings too.

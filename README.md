@@ -20,7 +20,7 @@ three to amplify and five fine decisions. The code is clip(16 C + F - 8, 0, 1023
 ## Results
 
 Every figure below except the comparator's noise comes from one CI run (`.ci/run` on a
-clean clone of commit 364325e), that is `signoff run signoff/sar_adc.toml`. The split
+clean clone of commit ba0dc03), that is `signoff run signoff/sar_adc.toml`. The split
 array is drawn and extracted (its `layout` key in `signoff/sar_adc.toml`), so every bench
 simulates the extracted array, and the other blocks are schematics with junction areas and
 estimated wire loads, among them the wires between the array's ports and the other blocks
@@ -33,22 +33,24 @@ says so.
 
 | Figure | Limit | typ | slow | fast | mismatch | Bench |
 |---|---|---|---|---|---|---|
-| Ramp code error after endpoint fit | 1 LSB at typ, 1.5 LSB | 0.518 LSB | 0.426 LSB | 0.579 LSB | 1.005 LSB worst of 3 | ramp |
+| Ramp code error after endpoint fit | 1 LSB at typ, 1.5 LSB | 0.518 LSB | 0.426 LSB | 0.579 LSB | 0.917 LSB worst of 3 | ramp |
 | Power from VDD, VREF and VCM | 3 mW | 0.524 mW |  |  |  | ramp |
-| Residue gain when SW2 opens | 7.84 to 8.16 | 8.008 | 7.967 | 8.071 |  | residue |
+| Residue gain when SW2 opens | 7.84 to 8.16 | 8.005 | 7.971 | 8.050 |  | residue |
+| The same after a 1.0 V over-range conversion | 7.84 to 8.16 | 7.996 | 7.952 | 8.038 |  | residue_overrange |
+| Output common mode after it, largest of four | 5 mV | 1.90 mV | 2.36 mV | 2.22 mV |  | residue_overrange |
 | Amplifier DC gain | 60 dB | 79.5 dB | 81.6 dB | 72.7 dB |  | ota_loops |
-| Phase margin, differential loop | 55 deg | 66.1 deg | 82.4 deg | 59.4 deg |  | ota_loops |
-| Phase margin, CMFB loop | 55 deg | 62.8 deg | 62.1 deg | 58.0 deg |  | ota_loops |
+| Phase margin, differential loop | 55 deg | 65.6 deg | 82.0 deg | 58.9 deg |  | ota_loops |
+| Phase margin, CMFB loop | 55 deg | 62.5 deg | 61.8 deg | 57.7 deg |  | ota_loops |
 | Amplifier offset, sigma | 1.0 mV |  |  |  | 1.07 mV of 10 (unmet) | ota_loops |
-| Amplifier tail margin | 0 mV | 140.1 mV | 28.7 mV | 269.4 mV | 33.9 mV worst of 10 at slow | residue, ota_loops |
+| Amplifier tail margin | 0 mV | 144.0 mV | 33.7 mV | 266.4 mV | 33.9 mV worst of 10 at slow | residue, ota_loops |
 | Comparator offset, sigma | 2.5 mV |  |  |  | 1.48 mV of 10, all within 2.67 mV | comparator_offset |
 | Comparator noise, input-referred (estimate) | 0.5 mV | 251 uV | 210 uV | 311 uV |  | comparator_noise |
-| Top plate 5 ns after sampling, one level after different predecessors | 0.25 LSB | 0.0040 LSB | 0.0032 LSB | 0.0076 LSB |  | memory |
-| Output common mode at the end of amplification | 5 mV | 1.32 mV | 1.87 mV | 2.74 mV |  | cmfb_phases |
-| Conversions until the output common mode stays within 5 mV | 2 | 1 | 2 | 1 |  | residue_startup |
-| Conversions lost after power-up, after a reset | 3, 2 | 1, 0 | 2, 0 | 1, 0 |  | residue_startup |
-| CC5 and CC4 settled 5 ns after they move | 0.25 LSB |  | 0.184, 0.095 LSB |  |  | bit_settling |
-| Split gate off to SW1 closing, split 500 ps late | 300 ps | 1126 ps | 1515 ps | 857 ps |  | residue |
+| Top plate 5 ns after sampling, one level after different predecessors | 0.25 LSB | 0.0051 LSB | 0.0032 LSB | 0.0098 LSB |  | memory |
+| Output common mode at the end of amplification | 5 mV | 1.57 mV | 2.13 mV | 2.21 mV |  | cmfb_phases |
+| Conversions until the output common mode stays within 5 mV | 2 | 2 | 2 | 2 |  | residue_startup |
+| Conversions lost after power-up, after a reset | 3, 2 | 2, 0 | 2, 0 | 2, 0 |  | residue_startup |
+| CC5 and CC4 settled 5 ns after they move | 0.25 LSB |  | 0.184, 0.094 LSB |  |  | bit_settling |
+| Split gate off to SW1 closing, split 500 ps late | 300 ps | 1126 ps | 1516 ps | 858 ps |  | residue |
 | Sampling gate off to preamplifier enable | 0 ps | 513 ps | 645 ps | 397 ps |  | residue |
 | Sampling switch on-resistance, largest | 300 ohm | 175 ohm | 191 ohm | 182 ohm |  | switch_ron |
 | Sampling switch on-resistance spread | 10 % | 2.5 % | 2.2 % | 1.7 % |  | switch_ron |
@@ -57,9 +59,9 @@ says so.
 | Switch abs(Vds), thin oxide | 1.6 V |  | 1.566 V | 1.469 V |  | switch_stress |
 | Model against transistors, largest code difference on the ramp | 1 LSB | 0 LSB | 0 LSB | 0 LSB | 1 LSB worst of 3 | ramp |
 | The same on four off-centre levels | 1 LSB | 0 LSB | 0 LSB | 0 LSB |  | ramp |
-| SNDR, model, -1 dBFS near Nyquist | 57 dB |  |  |  | 57.51 dB worst of 9 (3 a corner) | model_fft |
-| SFDR, model (stretch 70 dB) |  |  |  |  | 65.10 dB worst of 9 | model_fft |
-| Missing codes, model code density (DNL -1 LSB) | 0 |  |  |  | 0 in every one of 9; DNL -0.64 to 0.44 LSB, INL within 0.94 LSB | model_fft |
+| SNDR, model, -1 dBFS near Nyquist | 57 dB |  |  |  | 57.40 dB worst of 9 (3 a corner) | model_fft |
+| SFDR, model (stretch 70 dB) |  |  |  |  | 65.09 dB worst of 9 | model_fft |
+| Missing codes, model code density (DNL -1 LSB) | 0 |  |  |  | 0 in every one of 9; DNL -0.65 to 0.43 LSB, INL within 0.96 LSB | model_fft |
 | Controller bench failures, unknown outputs after reset | 0 | 0, 0 |  |  |  | logic |
 | Routed controller at 80 MHz: setup and hold slack, route violations | 0 ns, 0 ns, 0 | 0.245 ns, 0.176 ns, 0 |  |  |  | flow |
 
@@ -72,22 +74,22 @@ capacitance by block is in `doc/design_notes.md` (`topplate_account`).
 
 The differential full scale is 1.370 V (LSB 1.338 mV). The top plate carries extracted
 wiring and switch, amplifier and comparator load, which scale the coarse steps to about
-0.86 of the 1.6 VREF that the capacitor ratios alone would give. The CI run of 364325e took
+0.86 of the 1.6 VREF that the capacitor ratios alone would give. The CI run of ba0dc03 took
 about 25 minutes of wall time with nine jobs on eight cores and ended SIGNOFF OPEN, with
 the amplifier's offset as its one open row (listed in `signoff/pending`); every planted
-fault was caught. Under the planted Miller fault two of the model's parameter decks stopped
-on the isolated wells' junction model and ran through on their repeat with Gear (design
-notes).
+fault was caught. In the fast ramp's own parameter runs the model's amplifier, charge and
+memory decks stopped on a too-small time step and ran through on their repeat with Gear
+(design notes).
 
-After power-up the first conversion at typical and fast and two at slow are lost, counted
-from every node at 0 V, so the ramp discards two. A reset in mid-conversion loses only the
-conversion that it interrupts, which gives no code. At ss with bcs passives a reset cost
-three conversions in the last crossing run (see `doc/crossings.md`).
+After power-up the first two conversions are lost at every corner, counted from every node
+at 0 V, so the ramp discards two. A reset in mid-conversion loses only the conversion that
+it interrupts, which gives no code. At the crossings outside the locked corners a reset
+costs one conversion more at most (`doc/crossings.md`).
 
 The sampling switch with its bulk on the boost plate and the mirrored array cost the model
 about 1 dB of SNDR and 3 dB of SFDR against the CI run of ed68a4b (58.63 and 67.84 dB worst
-of nine), and one mismatch sample's ramp error rose to 1.005 LSB (limit 1.5). The design notes
-give the runs that found the kick capacitor's part in it and set CFD.
+of nine). The design notes give the runs that found the kick capacitor's part in it and set
+CFD.
 
 What is not met or not built yet is listed, with its reason, in `signoff/pending`.
 `doc/datasheet.md` is generated from the same run by `make datasheet`.
@@ -194,6 +196,12 @@ switch's own gate sense says the gate has fallen, and the three PMOS that see th
 node are thick oxide, held to the kit's 3.3 V rating by their own rows.
 
 ![Split array](doc/cdac_layout.png)
+
+Between amplifications the residue amplifier follows itself through its reset switches, a
+feedback factor of one with little load, where Cc alone left 4 to 17 degrees of margin. A
+second Miller capacitor (600 fF a side) is switched in while the reset switches are closed,
+which also stops the common-mode cycle between the rails that one over-range conversion
+started at ss, 1.14 V and 85 C (design notes).
 
 The amplifier takes the 10 uA bias pin and sources exactly 10 uA into the comparator's
 ibias port. Each bootstrapped switch senses its own gate, so SW1 and SW2 close only after the

@@ -21,7 +21,7 @@ every configuration there. `make crossings` runs, for each corner,
 
 ```
 signoff sim crossings/sar_adc.toml switch_ron switch_stress bit_settling comparator ota_loops residue \
-    residue_startup --corner CORNER --samples 0 -j 2 --out build/crossings/CORNER
+    residue_overrange residue_startup --corner CORNER --samples 0 -j 2 --out build/crossings/CORNER
 ```
 
 and then the over-range run at typical (below). Each corner's printout, with every row
@@ -33,9 +33,8 @@ Every figure below is from a schematic run of the switch, amplifier, comparator 
 drivers, with junction areas and estimated wire loads. The switch, driver, comparator and
 loop tables of the four new crossings were run with the extracted array (`build/layout/cdac.gds`,
 through its `layout` key in `signoff/sar_adc.toml`) and the amplifier as it stood before its
-last change, the ordered CMFB reset gates. That change touches only the switched phases,
-which the loop bench does not run, so those tables were not repeated. The residue table was
-run again on the final netlists, as it says. The tables were made before the residue bench
+last change, the ordered CMFB reset gates. The loop and residue tables were run again on the
+amplifier with its reset Miller capacitor, as they say. The tables were made before the residue bench
 was split into `residue` (gain) and `residue_startup` (start-up and reset), before the
 front end's estimated wires and the array's new trim, and before the bottom-plate drivers'
 wider VCM switches, and were not repeated since. The slow column of the first four tables comes
@@ -97,57 +96,56 @@ other crossings were not rerun.
 | Power | 0.2 mW | 82 uW | 95 uW | 86 uW | 82 uW | 111 uW |
 
 **Residue amplifier loops** (`ota_loops`, operating point and .ac with bench-only DC paths).
+This table was run on the amplifier with its reset Miller capacitor (commit a9b88d6), with the
+residue benches below. The slow column is the CI run of the same commit.
 
 | Figure | Row | slow | fast_hot_low | slow_hot_low | slow_mos_fast_passives | fast_mos_slow_passives |
 |---|---|---|---|---|---|---|
 | DC gain | 60 dB | 81.6 | 71.8 | 76.0 | 79.9 | 77.1 |
-| Crossover, differential loop | | 51.4 MHz | 43.2 MHz | 38.1 MHz | 56.1 MHz | 39.8 MHz |
-| Phase margin, differential loop | 55 deg | 82.5 | 60.6 | 70.6 | 77.7 | 63.1 |
-| Phase margin, CMFB loop | 55 deg | 62.6 | 57.1 | 60.7 | 57.7 | 64.7 |
+| Crossover, differential loop | | 49.9 MHz | 43.1 MHz | 37.9 MHz | 56.0 MHz | 39.7 MHz |
+| Phase margin, differential loop | 55 deg | 82.0 | 60.5 | 70.5 | 77.7 | 62.8 |
+| Phase margin, CMFB loop | 55 deg | 61.8 | 56.8 | 60.4 | 57.4 | 64.3 |
 | Pair abs(Vgs) plus tail Vdsat | 0.6 V | 0.586 | 0.469 | 0.565 | 0.586 | 0.470 |
-| Tail saturation margin | | 51.7 mV | 207 mV | 73.5 mV | 51.7 mV | 289 mV |
+| Tail saturation margin | | 52.8 mV | 174 mV | 74.5 mV | 52.8 mV | 290 mV |
 | Comparator bias current | 9 to 11 uA | 9.96 | 10.02 | 9.85 | 9.96 | 10.06 |
 
-**Residue amplifier in the converter's sequence** (`residue`). This table was run again on
-the final amplifier (ordered CMFB reset gates, Cr 150 fF) and the re-trimmed extracted array,
-with `signoff sim crossings/sar_adc.toml residue --corner fast_hot_low,slow_hot_low,slow_mos_fast_passives,fast_mos_slow_passives --samples 0 -j 4`.
-The slow column is the CI run of the same netlists (`signoff run signoff/sar_adc.toml`).
-An earlier run of the four crossings, with Cr at 300 fF, failed at ss with bcs passives
-(gain 4.61, outputs at ground in every other conversion); that version of the amplifier was
-dropped for this reason.
+**Residue amplifier in the converter's sequence** (`residue`, `residue_overrange`,
+`residue_startup`). This table was run on the amplifier with its reset Miller capacitor and
+the re-trimmed extracted array (commit a9b88d6), with
+
+```
+signoff sim crossings/sar_adc.toml ota_loops residue residue_overrange residue_startup \
+    --corner CORNER --samples 0 -j 4 --out build/crossings/CORNER
+```
+
+and the slow column is the CI run of the same commit.
 
 | Figure | Row | slow | fast_hot_low | slow_hot_low | slow_mos_fast_passives | fast_mos_slow_passives |
 |---|---|---|---|---|---|---|
-| Residue gain | 7.84 to 8.16 | 7.912 | 8.147 | 7.941 | 8.011 | 7.943 |
-| Settling, last 5 ns | | 0.10 % | 0.44 % | 0.50 % | 0.04 % | 0.25 % |
-| Conversions until the output common mode stays within 5 mV | 2 | 2 | **3** | 2 | 2 | 1 |
-| Conversions lost after power-up | 3 | 2 | 3 | 2 | 2 | 1 |
-| Conversions lost after a reset | 2 | 0 | 0 | 0 | **3** | 0 |
-| Tail saturation margin | 0 mV | 29.5 | 153 | 53.9 | 28.7 | 269 |
-| Split gate off to SW1 closing | 300 ps | 1498 | 856 | 1464 | 1345 | 841 |
-| Sampling gate off to preamplifier on | 0 ps | 629 | 365 | 635 | 610 | 285 |
+| Residue gain | 7.84 to 8.16 | 7.971 | 8.043 | 7.953 | 8.074 | 7.945 |
+| Settling, last 5 ns | | 0.03 % | 0.46 % | 0.43 % | 0.02 % | 0.26 % |
+| Residue gain after a 1.0 V over-range conversion | 7.84 to 8.16 | 7.952 | 8.031 | 7.934 | 8.063 | 7.923 |
+| Output common mode after it, largest of four | 5 mV | 2.36 | 2.18 | 1.01 | 2.32 | 0.32 |
+| Conversions until the output common mode stays within 5 mV | 2 | 2 | 2 | 2 | 2 | 2 |
+| Conversions lost after power-up | 3 | 2 | 2 | 2 | 2 | 2 |
+| Conversions lost after a reset | 2 | 0 | 0 | 0 | 1 | 0 |
+| Tail saturation margin | 0 mV | 33.7 | 147 | 55.2 | 32.9 | 266 |
+| Split gate off to SW1 closing | 300 ps | 1516 | 1015 | 1563 | 1337 | 963 |
+| Sampling gate off to preamplifier on | 0 ps | 645 | 520 | 726 | 596 | 402 |
 
-The three start-up rows at slow, fast_hot_low, slow_hot_low and slow_mos_fast_passives come
-from `residue_startup` runs on the present amplifier, with the front end's wires and the
-re-trimmed extracted array, made with
-`signoff sim crossings/sar_adc.toml residue_startup --corner CORNER --samples 0` (slow through
-`signoff/sar_adc.toml`). The fast_mos_slow_passives column and the other rows were not
-repeated. The output common mode after each of the first four conversions reads -457.8,
--67.8, -9.1 and -3.9 mV at fast_hot_low, and +67.7, -5.1, -0.8 and -0.1 mV at slow_hot_low.
+The converter's decks start with every node at 0 V (uic), because ngspice's operating point
+with the switches' isolated wells fails at -20 C. From there the output common mode after
+each of the first three conversions reads +245.9, +25.0 and +0.4 mV at fast_hot_low, +171.5,
++26.4 and +3.8 mV at slow_hot_low, +80.4, +9.7 and +3.2 mV at ss with bcs passives and
++168.2, +26.1 and +2.5 mV at ff with wcs passives. The over-range conversion itself ends 78 to
+124 mV above VCM, and the next conversion is back within 2.4 mV at every crossing.
 
-The converter's decks now start with every node at 0 V (uic), because ngspice's operating
-point with the switches' isolated wells fails at -20 C. From that start, on the switch with
-its bulk on the boost plate and CDum 8, `residue_startup` reads (common mode, lost at
-power-up, lost after the reset) 2, 2, 0 at fast_hot_low and 3, 3, 3 at slow_mos_fast_passives,
-against 1, 1, 0 at typical, 2, 2, 0 at slow and 1, 1, 0 at fast. Run again at commit ebd7dd1
-(3.4 fF kick, CDum 11, CFD 14) the two crossings read the same, 2, 2, 0 and 3, 3, 3. The other
-crossings were not rerun from that start.
-
-At ss with bcs passives the amplifier works in the converter's sequence, but a reset in
-mid-conversion leaves its outputs at ground for the next conversion (output common mode
-472 mV below VCM), and the conversions after it return through -49 and -12 mV. The first
-code after the reset reads 296 for a level that settles at 298, and places the input 2.6 LSB
-below the settled conversion.
+Before the reset Miller capacitor, the same benches on the amplifier of commit a57c0a1 read
+a gain of 7.780 after the over-range conversion at slow_hot_low, with the outputs cycling
+between the rails in reset and the common mode 187 to 196 mV above VCM in every later
+conversion, and 7.918 with 33.9 mV at slow. At ss with bcs passives the first conversion
+after power-up and after a reset had its outputs at ground (-474 and -472 mV), so start-up
+took 3 conversions and the reset cost 3. The residue gain at fast_hot_low read 8.147.
 
 ## Over-range conversions
 
@@ -181,15 +179,6 @@ clipping and recovery, with reference codes of 901 and 119.
 
 ## Misses and proposed mends
 
-**Recovery from a reset at ss MOS with fast passives, -20 C.** After a reset in
-mid-conversion the amplifier's outputs sit at ground for one conversion and the common mode
-takes three conversions to return within 5 mV, against the two that
-`conversions_lost_reset` allows. The clamps (mclp, mcln) were suspected, since their n-well
-sits at vdd and the body effect keeps them off at cold ss. A run with their wells on their
-sources lost the same three conversions after the reset, with the same -472 mV, and one
-more at power-up, so they are not the cause (see the design notes). It is listed in
-`signoff/pending` as `crossing_reset_recovery`, and the cause is open.
-
 **Gate-discharge cascode Vds.** The first crossings read abs(Vds) of 1.68 V at slow,
 1.66 V at ss with fast passives, 1.63 V at ss hot and 1.62 V at ff with slow passives. It
 was the cascode xmgc, whose source (gm) sits a cold ss threshold below vdd while the
@@ -214,19 +203,8 @@ the same time. At commit ebd7dd1 the crossing reads 0.247 LSB (CC5 step 327.4 mV
 0.235 mV from 15 to 35 ns), so it is met, by 0.003 LSB, and is no longer in
 `signoff/pending`; its carrier is still not found.
 
-**CMFB start-up.** From ngspice's operating point the output common mode needed three
-conversions to stay within 5 mV of VCM at fast_hot_low, as at the locked fast corner, against
-the two of `cmfb_startup`, and two at ss with bcs passives and at slow_hot_low. From
-discharged nodes it needs two at fast_hot_low and three at ss with bcs passives, where the
-first conversion's outputs sit near ground as after a reset there. Cr at 300 fF brings the
-locked fast corner to two, but with the old loads it let the outputs swing between the rails
-in reset at ss with bcs passives (design notes), so Cr stays at 150 fF. The ramp discards
-two conversions, as many as `residue_startup` shows lost at the locked corners, and the case
-is listed in `signoff/pending` as `crossing_cmfb_startup`.
-
-**Margins below the design targets, rows met.** The differential loop crosses over at 38.1
-to 43.2 MHz at the hot crossings and at ff with slow passives, below the 45 MHz that the
+**Margins below the design targets, rows met.** The differential loop crosses over at 37.9
+to 43.1 MHz at the hot crossings and at ff with slow passives, below the 45 MHz that the
 settling budget assumes at slow, yet the residue bench still settles to 0.5 % or better
-there. The CMFB margin is 57.1 to 57.7 deg at fast_hot_low and slow_mos_fast_passives
-(60 deg by design, 55 deg row). The residue gain reaches 8.147 at fast_hot_low, inside its
-8.16 limit by 0.013.
+there. The CMFB margin is 56.8 to 57.4 deg at fast_hot_low and slow_mos_fast_passives
+(60 deg by design, 55 deg row).

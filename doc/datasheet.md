@@ -7,7 +7,7 @@ bootstrapped switch then splits the top plate, the residue amplifier drives the 
 eight times the residue, and a 5-bit fine search with one bit of overlap finishes the code on
 the same comparator. The code is clip(16 C + F - 8, 0, 1023).
 
-Every figure below comes from the `signoff run signoff/sar_adc.toml` of 2026-12-24 22:53 UTC, which ended SIGNOFF OPEN. Transistor figures are simulated with the array
+Every figure below comes from the `signoff run signoff/sar_adc.toml` of 2026-12-25 13:12 UTC, which ended SIGNOFF OPEN. Transistor figures are simulated with the array
 drawn and extracted and the other blocks as schematics with junction areas and estimated
 wire loads. Model figures come from the real-number SystemVerilog model, whose parameters
 are taken from short block runs at the same corner and mismatch sample.
@@ -41,40 +41,42 @@ Monte Carlo sections with fixed seeds.
 |---|---|---|---|---|---|---|---|---|
 | Ramp code error after endpoint fit, transistors, typical | at most 1 | LSB | 0.518 |  |  |  | transistors (extracted array, schematic blocks) | met |
 | Ramp code error after endpoint fit, transistors, every corner | at most 1.5 | LSB | 0.518 | 0.426 | 0.579 |  | transistors (extracted array, schematic blocks) | met |
-| Ramp code error after endpoint fit, transistors, mismatch samples at typical; the overlap bit must absorb untrimmed offsets | at most 1.5 | LSB |  |  |  | 1.005 worst of 3 | transistors (extracted array, schematic blocks) | met |
-| Residue gain at the end of the 37.5 ns amplification phase, schematic amplifier with the array as load | at least 7.84, at most 8.16 |  | 8.008 | 7.967 | 8.071 |  | transistors (extracted array, schematic blocks) | met |
+| Ramp code error after endpoint fit, transistors, mismatch samples at typical; the overlap bit must absorb untrimmed offsets | at most 1.5 | LSB |  |  |  | 0.917 worst of 3 | transistors (extracted array, schematic blocks) | met |
+| Residue gain at the end of the 37.5 ns amplification phase, schematic amplifier with the array as load | at least 7.84, at most 8.16 |  | 8.005 | 7.971 | 8.05 |  | transistors (extracted array, schematic blocks) | met |
 | Residue amplifier DC gain | at least 60 | dB | 79.51 | 81.6 | 72.7 |  | transistors (extracted array, schematic blocks) | met |
-| Residue amplifier phase margin, differential loop | at least 55 | deg | 66.09 | 82.42 | 59.44 |  | transistors (extracted array, schematic blocks) | met |
-| Residue amplifier phase margin, common-mode feedback loop | at least 55 | deg | 62.82 | 62.05 | 58 |  | transistors (extracted array, schematic blocks) | met |
-| Power from VDD, VREF and VCM while converting, transistors, typical | at most 3 | mW | 0.5244 |  |  |  | transistors (extracted array, schematic blocks) | met |
+| Residue amplifier phase margin, differential loop | at least 55 | deg | 65.61 | 81.99 | 58.93 |  | transistors (extracted array, schematic blocks) | met |
+| Residue amplifier phase margin, common-mode feedback loop | at least 55 | deg | 62.55 | 61.81 | 57.71 |  | transistors (extracted array, schematic blocks) | met |
+| Power from VDD, VREF and VCM while converting, transistors, typical | at most 3 | mW | 0.5245 |  |  |  | transistors (extracted array, schematic blocks) | met |
 | Largest difference between model and transistor codes on the eight-level ramp | at most 1 | LSB | 0 | 0 | 0 |  | model | met |
-| SNDR, 4096-point FFT, -1 dBFS input near Nyquist, 5 MS/s, model, every corner with mismatch samples | at least 57 | dB |  |  |  | 57.51 worst of 9 | model | met |
-| SNDR stretch goal, model | at least 59 | dB |  |  |  | 57.51 worst of 9 | model | unmet (stretch) |
-| SFDR stretch goal, model | at least 70 | dB |  |  |  | 65.1 worst of 9 | model | unmet (stretch) |
+| SNDR, 4096-point FFT, -1 dBFS input near Nyquist, 5 MS/s, model, every corner with mismatch samples | at least 57 | dB |  |  |  | 57.4 worst of 9 | model | met |
+| SNDR stretch goal, model | at least 59 | dB |  |  |  | 57.4 worst of 9 | model | unmet (stretch) |
+| SFDR stretch goal, model | at least 70 | dB |  |  |  | 65.09 worst of 9 | model | unmet (stretch) |
 | Self-checking controller bench around the model: failed checks | at most 0 |  | 0 |  |  |  | RTL | met |
 | Controller outputs still unknown after reset, Icarus | at most 0 |  | 0 |  |  |  | RTL | met |
 | Worst setup slack of the routed controller at 80 MHz, slow and fast corners, 5% derate | at least 0 | ns | 0.2454 |  |  |  | routed controller | met |
 | Worst hold slack of the routed controller, slow and fast corners, 5% derate | at least 0 | ns | 0.1758 |  |  |  | routed controller | met |
 | Detailed-route violations of the controller | at most 0 |  | 0 |  |  |  | routed controller | met |
-| Differential top plate 5 ns after the sampling edge, input-referred, largest difference between conversions of one held level after a far-low level, itself and a far-high level | at most 0.25 | LSB | 0.00404 | 0.00321 | 0.00762 |  | transistors (extracted array, schematic blocks) | met |
+| Residue gain over the four conversions that follow a conversion of a 1.0 V differential input (vinp at 1.0 V, vinn at 0 V), far beyond full scale | at least 7.84, at most 8.16 |  | 7.996 | 7.952 | 8.038 |  | transistors (extracted array, schematic blocks) | met |
+| Output common mode against VCM as SW2 opens, largest of the four conversions that follow the over-range conversion | at most 5 | mV | 1.9 | 2.36 | 2.22 |  | transistors (extracted array, schematic blocks) | met |
+| Differential top plate 5 ns after the sampling edge, input-referred, largest difference between conversions of one held level after a far-low level, itself and a far-high level | at most 0.25 | LSB | 0.00508 | 0.00321 | 0.00979 |  | transistors (extracted array, schematic blocks) | met |
 | Largest difference between model and transistor codes on the eight-level ramp, mismatch samples at typical, where the groups and offsets of the model exist only with mismatch | at most 1 | LSB |  |  |  | 1 worst of 3 | model | met |
 | Largest difference between model and transistor codes on four held levels 0.1 to 0.45 LSB from their bin centres, where a model error under half an LSB shows | at most 1 | LSB | 0 | 0 | 0 |  | model | met |
 | Codes with no hit in the model's code-density ramp (about 63 conversions a code), that is codes with DNL of -1 LSB; DNL and INL are printed beside it | at most 0 |  |  |  |  | 0 worst of 9 | transistors (extracted array, schematic blocks) | met |
-| Conversions from the supply ramp until the output common mode stays within 5 mV of VCM | at most 2 |  | 1 | 2 | 1 |  | transistors (extracted array, schematic blocks) | met |
-| Conversions from the supply ramp until each places the input within 1/4 LSB of the settled conversion and has its output common mode within 5 mV of VCM; the ramp discards two | at most 3 |  | 1 | 2 | 1 |  | transistors (extracted array, schematic blocks) | met |
+| Conversions from the supply ramp until the output common mode stays within 5 mV of VCM | at most 2 |  | 2 | 2 | 2 |  | transistors (extracted array, schematic blocks) | met |
+| Conversions from the supply ramp until each places the input within 1/4 LSB of the settled conversion and has its output common mode within 5 mV of VCM; the ramp discards two | at most 3 |  | 2 | 2 | 2 |  | transistors (extracted array, schematic blocks) | met |
 | The same count after a 90 ns reset in mid-conversion, from the first conversion after the reset | at most 2 |  | 0 | 0 | 0 |  | transistors (extracted array, schematic blocks) | met |
-| Output common mode against VCM at the end of amplification, switched steady state with every bottom plate on VCM | at most 5 | mV | 1.315 | 1.869 | 2.743 |  | transistors (extracted array, schematic blocks) | met |
+| Output common mode against VCM at the end of amplification, switched steady state with every bottom plate on VCM | at most 5 | mV | 1.575 | 2.125 | 2.212 |  | transistors (extracted array, schematic blocks) | met |
 | Input-referred offset of the comparator, sigma of the mismatch samples: a bisection over short runs finds the input at the pins between the two decisions of the second strobe after turn-on | at most 2.5 | mV |  |  |  | 1.484 (sigma of 10 samples) | transistors (extracted array, schematic blocks) | met |
 | Input-referred offset of the comparator in every mismatch sample, within three sigmas of its 2.5 mV budget | at least -7.5, at most 7.5 | mV |  |  |  | 2.667 worst of 10 | transistors (extracted array, schematic blocks) | met |
 | Input-referred offset of the amplifier, sigma of the mismatch samples: the bench's DC paths across Cfb close it in unity gain, so its differential input settles at its own offset (0.0 mV without mismatch, and the output follows it within 0.03 mV) | at most 1 | mV |  |  |  | 1.074 (sigma of 10 samples) | transistors (extracted array, schematic blocks) | unmet, pending |
-| Saturation margin of the amplifier's tail at the loop bench's operating point, every mismatch sample | at least 0 | mV |  |  |  | 33.94 worst of 10 | transistors (extracted array, schematic blocks) | met |
-| Saturation margin of the amplifier's tail through the measured conversions | at least 0 | mV | 140.1 | 28.7 | 269.4 |  | transistors (extracted array, schematic blocks) | met |
-| From the split switch's gate below 0.3 V to SW1 closing, split control 500 ps late | at least 300 | ps | 1126 | 1515 | 857.6 |  | transistors (extracted array, schematic blocks) | met |
+| Saturation margin of the amplifier's tail at the loop bench's operating point, every mismatch sample | at least 0 | mV |  |  |  | 33.95 worst of 10 | transistors (extracted array, schematic blocks) | met |
+| Saturation margin of the amplifier's tail through the measured conversions | at least 0 | mV | 144 | 33.66 | 266.4 |  | transistors (extracted array, schematic blocks) | met |
+| From the split switch's gate below 0.3 V to SW1 closing, split control 500 ps late | at least 300 | ps | 1126 | 1516 | 857.5 |  | transistors (extracted array, schematic blocks) | met |
 | From the sampling switch's gate below 0.3 V to the preamplifier's enable | at least 0 | ps | 513 | 645 | 397 |  | transistors (extracted array, schematic blocks) | met |
 | abs(Vgs) of the amplifier's input pair plus its tail's saturation voltage | at most 0.6 | V |  | 0.5856 |  |  | transistors (extracted array, schematic blocks) | met |
 | Bias current that the amplifier sources into the comparator's ibias port | at least 9, at most 11 | uA | 10.01 | 9.959 | 10.06 |  | transistors (extracted array, schematic blocks) | met |
-| CC5 settled to within 1/4 LSB 5 ns after it moves, every other bit on its VCM switch | at most 0.25 | LSB |  | 0.1843 |  |  | transistors (extracted array, schematic blocks) | met |
-| CC4 settled to within 1/4 LSB 5 ns after it moves, every other bit on its VCM switch | at most 0.25 | LSB |  | 0.09463 |  |  | transistors (extracted array, schematic blocks) | met |
+| CC5 settled to within 1/4 LSB 5 ns after it moves, every other bit on its VCM switch | at most 0.25 | LSB |  | 0.1842 |  |  | transistors (extracted array, schematic blocks) | met |
+| CC4 settled to within 1/4 LSB 5 ns after it moves, every other bit on its VCM switch | at most 0.25 | LSB |  | 0.09358 |  |  | transistors (extracted array, schematic blocks) | met |
 | Largest on-resistance of the sampling switch over the input range | at most 300 | Ohm | 176 | 191.8 | 182.7 |  | transistors (extracted array, schematic blocks) | met |
 | Spread of the sampling switch's on-resistance over the input range | at most 10 | % | 2.468 | 2.197 | 1.705 |  | transistors (extracted array, schematic blocks) | met |
 | Wrong decisions of the comparator over one frame of 0.5 mV to 400 mV inputs | at most 0 |  | 0 | 0 | 0 |  | transistors (extracted array, schematic blocks) | met |
@@ -101,15 +103,15 @@ capacitor mismatch of the extracted array and the measured offsets.
 
 | Where | SNDR (dB) | SFDR (dB) | ENOB (bit) |
 |---|---|---|---|
-| fast sample 1 | 57.56 | 65.10 | 9.27 |
-| fast sample 2 | 58.31 | 69.59 | 9.39 |
-| fast sample 3 | 57.51 | 66.97 | 9.26 |
-| slow sample 1 | 57.78 | 66.09 | 9.31 |
-| slow sample 2 | 58.82 | 69.96 | 9.48 |
-| slow sample 3 | 57.88 | 67.40 | 9.32 |
-| typ sample 1 | 57.92 | 65.31 | 9.33 |
-| typ sample 2 | 58.78 | 70.07 | 9.47 |
-| typ sample 3 | 57.97 | 67.06 | 9.34 |
+| fast sample 1 | 57.57 | 65.09 | 9.27 |
+| fast sample 2 | 58.31 | 69.56 | 9.39 |
+| fast sample 3 | 57.40 | 66.13 | 9.24 |
+| slow sample 1 | 57.83 | 66.12 | 9.31 |
+| slow sample 2 | 58.82 | 69.75 | 9.48 |
+| slow sample 3 | 57.85 | 67.09 | 9.32 |
+| typ sample 1 | 57.93 | 65.25 | 9.33 |
+| typ sample 2 | 58.76 | 69.92 | 9.47 |
+| typ sample 3 | 57.80 | 66.54 | 9.31 |
 
 ![Model spectrum](datasheet_spectrum.png)
 
@@ -124,15 +126,15 @@ last transitions. A code with DNL of -1 is missing.
 
 | Where | DNL min (LSB) | DNL max (LSB) | INL max (LSB) | Missing inner codes |
 |---|---|---|---|---|
-| fast sample 1 | -0.41 | 0.44 | 0.71 | 0 |
-| fast sample 2 | -0.48 | 0.40 | 0.48 | 0 |
-| fast sample 3 | -0.35 | 0.40 | 0.72 | 0 |
-| slow sample 1 | -0.62 | 0.19 | 0.93 | 0 |
-| slow sample 2 | -0.62 | 0.19 | 0.75 | 0 |
-| slow sample 3 | -0.64 | 0.19 | 0.94 | 0 |
-| typ sample 1 | -0.44 | 0.22 | 0.71 | 0 |
-| typ sample 2 | -0.62 | 0.17 | 0.53 | 0 |
-| typ sample 3 | -0.48 | 0.25 | 0.74 | 0 |
+| fast sample 1 | -0.40 | 0.43 | 0.69 | 0 |
+| fast sample 2 | -0.49 | 0.41 | 0.51 | 0 |
+| fast sample 3 | -0.27 | 0.41 | 0.69 | 0 |
+| slow sample 1 | -0.62 | 0.16 | 0.96 | 0 |
+| slow sample 2 | -0.59 | 0.17 | 0.73 | 0 |
+| slow sample 3 | -0.65 | 0.19 | 0.94 | 0 |
+| typ sample 1 | -0.46 | 0.21 | 0.69 | 0 |
+| typ sample 2 | -0.62 | 0.17 | 0.54 | 0 |
+| typ sample 3 | -0.43 | 0.22 | 0.77 | 0 |
 
 ![Model DNL and INL](datasheet_linearity.png)
 
@@ -185,8 +187,6 @@ symmetrically about the centre, and VCM shields between the left, fine and feedb
 | Item | Reason |
 |---|---|
 | sar_adc:spec:ota_offset | sigma 1.07 mV over 10 samples at typ against 1.0 mV; by design 0.91 mV, mostly the input pair (0.49 mV a device) and the loads m3 (0.37 mV a device). Attempts: loads and replica at four times the area with Cr 300 fF and the clamps' wells on their sources (0.92 mV, but the outputs relaxed between the rails at slow and at ss with bcs passives, cmfb_startup 5); loads at twice the area, and a replica at 20 uA (the same relaxation, and 50.7 deg CMFB margin at fast); the input pair at 30 um2 a device (0.91 mV, but the amplifier rang in reset at fast and lost 4 conversions at power-up). The reset loop needs a bench of its own before the next attempt (doc/design_notes.md) |
-| crossing_cmfb_startup | 3 conversions against 2 at ss, -20 C, 1.14 V with bcs passives (2 at ff and ss, 85 C, 1.14 V): the first conversion's outputs sit near ground; attempts as under ota_offset, and Cr 300 fF with the clamps' wells on their sources, which relaxed between the rails there |
-| crossing_reset_recovery | 3 conversions lost after a reset in mid-conversion at ss, -20 C, 1.14 V with bcs passives, against 2: the amplifier's outputs sit at ground for the first conversion after the reset (-472 mV common mode), with or without the clamps' wells on their sources (doc/crossings.md) |
 
 ## Changes from the 65 nm design
 

@@ -78,13 +78,14 @@ operating point with the supply at 0 V. With the isolated wells of the switches 
 operating point fails at -20 C with KLU, so the benches now start with every node at 0 V
 (uic), which is the state of a chip whose supply has been off. From there the output common
 mode is -29.7 mV after the first conversion at fast instead of -459 mV, and
-`residue_startup` reads 1, 2 and 1 conversions for the common mode and 1, 2 and 1 lost at
+`residue_startup` read 1, 2 and 1 conversions for the common mode and 1, 2 and 1 lost at
 power-up at typical, slow and fast (`signoff sim ... residue_startup`, schematic amplifier,
-extracted array). The amplifier itself is unchanged. The old start left its outputs at
-ground after the supply ramp, the same state in which it recovers slowly after a reset in
-mid-conversion at ss with bcs passives (3 conversions for the common mode and 3 lost after
-the reset there), so that crossing stays open. The ramp and memory decks now discard two
-conversions, as many as `residue_startup` shows lost at the locked corners.
+extracted array), before the reset Miller capacitor (below) brought typical and fast to 2.
+The old start left its outputs at ground after the supply ramp, the same state in which it
+recovered slowly after a reset in mid-conversion at ss with bcs passives (3 conversions for
+the common mode and 3 lost after the reset there) until that capacitor came in. The ramp
+and memory decks discard two conversions, as many as `residue_startup` shows lost at the
+locked corners.
 
 **Offset at its budget.** The loop bench's operating point with ten fixed-seed samples
 gave an input-referred offset sigma of 0.77 mV before the CMFB reset change and 1.07 mV
@@ -160,6 +161,46 @@ cph unwraps from 1 Hz, where that figure is not valid. Each crossover phase is n
 into one turn before the margin is formed, which leaves the present amplifier's margins as they
 were (65.6, 81.4 and 59.1 deg in the differential loop and 62.7, 61.9 and 57.9 deg in the CMFB
 loop at typical, slow and fast).
+
+**Common-mode cycle after an over-range conversion.** At ss, 1.14 V and 85 C one conversion
+of a 1.0 V differential input (vinp at 1.0 V, vinn at 0 V) left the amplifier cycling
+between the rails in reset. The four conversions after it read a residue gain of 7.780 with
+the output common mode 187 to 196 mV above VCM (`residue_overrange` at slow_hot_low), and
+the locked slow corner read 7.918 with the first of them 34 mV off. The over-range
+amplification ends with one output at each rail. When reset closes, the class-A output
+stage pulls the high output down much harder than m7 pulls the low one up, so the common
+mode falls to about 0.14 V, and the reset loop overshoots to the supply, because with a
+feedback factor of one it crossed over at the output pole (4 deg of margin at fast, 17 at
+typical). In reset the summing nodes follow the outputs, and above about 0.65 V they starve
+the input pair's tail. That is positive common-mode feedback through the second stage: the
+outputs stay at vdd until the replica has turned the loads off through cma, then collapse to
+ground, where the steering's 2.5 uA needs the rest of the frame to bring d1 down. The next
+amplification starts from there and ends high again.
+
+A second Miller capacitor of 600 fF a side now joins Cc through a 2/4 um transmission gate
+while the reset switches are closed. The reset loop then crosses over near 80 MHz with
+72 deg or more in both loops at the locked corners and the crossings (a probe between the
+output stage and fbout, in runs outside CI), the over-range swing comes down at the first
+stage's slew rate without the common-mode dip, and the capacitor's held plate kicks each d1
+at the start of reset towards the state that returns its output to VCM. The amplifying
+state sees only the open gate's junctions. After the over-range conversion the gain reads
+7.996, 7.952 and 8.038 at typical, slow and fast (CI run of ba0dc03) and 7.934, 8.031,
+8.063 and 7.923 at slow_hot_low, fast_hot_low, ss with bcs passives and ff with wcs
+passives, with the output common mode within 2.4 mV. The same change ended the slow recovery at ss with bcs passives:
+a reset in mid-conversion there costs 1 conversion, and the common mode needs 2 after
+power-up (3 and 3 before). The price is at power-up, where d1 carries the reset capacitor
+while the loads come up: the first amplification ends 145 mV above VCM at typical, where it
+ended 44 mV below, and 80 to 246 mV above it at the other corners and crossings, so
+`cmfb_startup` and `conversions_lost_power_up` read 2 at typical and fast, where they read 1.
+
+Two other mends were tried on the same probe and decks. A 150 kOhm reset path with a 300 fF
+capacitor switched onto each summing node held the input common mode near VCM and gave
+55 deg at fast, but it left 4 mV of the over-range output on Cfb at the end of reset
+(0.4 LSB at the input) and 49 deg in the CMFB loop at slow. Clamps gated by their own output
+instead of ctrl, with their wells on d1, brought the first conversion after power-up from
+145 to 49 mV above VCM at typical, but at slow they held d1 off the rail during the
+over-range amplification, the reset kick came out lopsided, and the next conversion's common
+mode read 14 mV. The clamps stay as they were.
 
 ## Bootstrapped switch
 
@@ -714,6 +755,25 @@ the model's bench crashed instead of reporting the fault. The nominal design sto
 too when the largest step is 1 ns instead of 2 ns. The run is now repeated once with
 trapezoidal integration when Gear stops that way, and under the fault all nine samples
 then finish with SNDR between 39 and 57 dB.
+
+**The array deck's amplifier sat latched at vdd.** After the reset Miller capacitor came
+in, the model's capacitance deck found no operating point at typical, sample 1, so the ramp
+and the FFT gave no value there (CI run of a9b88d6). Its gmin stepping, source stepping and
+transient fallback all stalled on the sampling switch's well junction. Run again from that
+run's folders, the same deck at the other corners had converged, but with the amplifier
+latched (outputs at vdd, d1 at ground), because in reset its sense node ctrl reaches only
+Cs, Cr and gates. The deck now gives ctrl 20 MOhm from each output, as the loop bench does,
+and raises gmin to 1e-10 S, which Newton's iteration needed at that sample even with the
+amplifier in place. A nodeset at VCM on the amplifier's nodes failed at typical without a
+sample, and KLU at typical as well. With both changes the deck converges at the three corners
+and all nine samples, and the group capacitances equal the latched deck's to four digits,
+because SW1 and SW2 are open and only their junctions felt the outputs. In the next CI run
+ngspice's note on the gmin stepping, written to stderr, landed inside an echoed result line
+and the parser refused the log, so the parameter decks now run ngspice with line-buffered
+stdout (`stdbuf -oL`). In the CI run of ba0dc03 the amplifier, charge and memory decks of the
+fast ramp, with no fault planted, stopped on a too-small time step for the first time and
+ran through on their repeat with Gear; the model_fft runs at fast and every faulted run did
+not repeat.
 
 **CI time.** The first CI run with the model took 217 minutes of CPU, because on this
 machine a simulation takes about 1.7 times its CPU time when all eight cores are busy
