@@ -198,7 +198,8 @@ node are thick oxide, held to the kit's 3.3 V rating by their own rows.
 ![Split array](doc/cdac_layout.png)
 
 Between amplifications the residue amplifier follows itself through its reset switches, a
-feedback factor of one with little load, where Cc alone left 4 to 17 degrees of margin. A
+feedback factor of one with little load, where Cc alone left 4 to 17 degrees of margin (a
+loop probe between the output stage and fbout, run outside CI at fast and typical). A
 second Miller capacitor (600 fF a side) is switched in while the reset switches are closed,
 which also stops the common-mode cycle between the rails that one over-range conversion
 started at ss, 1.14 V and 85 C (design notes).
