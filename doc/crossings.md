@@ -30,17 +30,17 @@ corner only (the switch stress rows at fast, for example) is judged here at ever
 as well, because `--corner` replaces each row's own corners.
 
 Every figure below is from a schematic run of the switch, amplifier, comparator and
-drivers, with junction areas and estimated wire loads. The switch, driver, comparator and
-loop tables of the four new crossings were run with the extracted array (`build/layout/cdac.gds`,
-through its `layout` key in `signoff/sar_adc.toml`) and the amplifier as it stood before its
-last change, the ordered CMFB reset gates. The loop and residue tables were run again on the
-amplifier with its reset Miller capacitor, as they say. The tables were made before the residue bench
-was split into `residue` (gain) and `residue_startup` (start-up and reset), before the
-front end's estimated wires and the array's new trim, and before the bottom-plate drivers'
-wider VCM switches, and were not repeated since. The slow column of the first four tables comes
-from an earlier run on the schematic array with estimated wire loads, before the array and
-amplifier changes, and was not repeated. The array's own bench, `tb/cdac_ratio.sp`, sits in
-`signoff/cdac.toml` and was not run at the crossings.
+drivers, with junction areas and estimated wire loads, and the extracted array
+(`build/layout/cdac.gds`, through its `layout` key in `signoff/sar_adc.toml`). The switch,
+loop and residue tables were run again on later netlists, as each says. The driver and
+comparator tables of the four new crossings were run with the amplifier as it stood before
+its ordered CMFB reset gates, before the residue bench was split into `residue` (gain) and
+`residue_startup` (start-up and reset), before the front end's estimated wires and the
+array's new trim, and before the bottom-plate drivers' wider VCM switches, and were not
+repeated since. Their slow column comes from an earlier run on the schematic array with
+estimated wire loads, before the array and amplifier changes, and was not repeated either.
+The array's own bench, `tb/cdac_ratio.sp`, sits in `signoff/cdac.toml` and was not run at
+the crossings.
 
 ## Results by bench
 
