@@ -40,13 +40,13 @@ corners: rtl layout
 	@$(call ramp_at,fast)
 
 residue: rtl layout
-	signoff sim $(CONFIG) residue residue_startup ota_loops --corner $(CORNER) --samples 0 -j 3
+	signoff sim $(CONFIG) residue residue_startup ota_loops ota_reset_loops --corner $(CORNER) --samples 0 -j 3
 
 # each block's shortest bench at the crossings beyond the locked corners, and the converter
 # over range at typical; outside CI, results in doc/crossings.md
 CROSSINGS := crossings/sar_adc.toml
 CROSSING_CORNERS := slow fast_hot_low slow_hot_low slow_mos_fast_passives fast_mos_slow_passives
-CROSSING_BENCHES := switch_ron switch_stress bit_settling comparator ota_loops residue residue_overrange residue_startup
+CROSSING_BENCHES := switch_ron switch_stress bit_settling comparator ota_loops ota_reset_loops residue residue_overrange residue_startup
 CROSSING_OUT ?= build/crossings
 
 crossings: rtl layout

@@ -330,3 +330,8 @@ finding whose cover is still to come says so, and its row stands in ``signoff/pe
      - Serious
      - A Miller capacitor switched in during reset.
      - ``residue_gain_after_overrange``, ``output_cm_after_overrange``, at the crossings too.
+   * - R34
+     - Only the amplifying state's loops were measured; in reset they had 4 and 35 deg at fast.
+     - Serious
+     - The reset Miller capacitor (R33); a loop bench of the reset state.
+     - Own rows ``ota_pm_main_reset``, ``ota_pm_cmfb_reset`` (``tb/ota_reset_loops.sp``).

@@ -24,7 +24,7 @@ xarray left_p left_n fine_p fine_n fbin_p fbin_n fbout_p fbout_n
 + bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vcm vss cdac
 
 * residue amplifier with its switches, and the bias for both analog blocks
-xamp left_p left_n fine_p fine_n fbin_p fbin_n fbout_p fbout_n amp split_off vcm
+xamp left_p left_n fine_p fine_n fbin_p fbin_n fbout_p fbout_n fbout_p fbout_n amp split_off vcm
 + ibias ibias_cmp vdd vss ota
 
 * wire loads from the drawn ports to the planned places

@@ -1,6 +1,6 @@
 * ota: fully differential two-stage Miller OTA with switched-capacitor CMFB and its residue switches
 
-.subckt ota left_p left_n fine_p fine_n fbin_p fbin_n fbout_p fbout_n amp split_off vcm ibias ibias_cmp vdd vss
+.subckt ota left_p left_n fine_p fine_n fbin_p fbin_n fbout_p fbout_n out_p out_n amp split_off vcm ibias ibias_cmp vdd vss
 
 * bias from the 10 uA reference
 * The reference is a self-cascoded diode, and its top (the ibias pin) also biases the cascodes of
@@ -63,18 +63,20 @@ xmclp vss ctrl d1p vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u 
 xmcln vss ctrl d1n vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; matches mclp
 
 * output stage
+* The output stage and its Miller networks drive out_p and out_n, which the level above ties to
+* fbout_p and fbout_n. The reset loop bench breaks both loops there.
 xm5p yp d1p vss vss sg13_lv_nmos w=14u l=0.5u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u ; 100 uA for the second pole; narrow enough to keep d1 at 0.35 V or more, above the load and its cascode
 xm5n yn d1n vss vss sg13_lv_nmos w=14u l=0.5u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u ; matches m5p
-xm5pc fbout_p ncas2 yp vss sg13_lv_nmos w=60u l=0.5u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u ; cascode for the second-stage gain; twice the mcr density, which leaves m5 about 0.17 V
-xm5nc fbout_n ncas2 yn vss sg13_lv_nmos w=60u l=0.5u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u ; matches m5pc
-xm7p fbout_p pbo vdd vdd sg13_lv_pmos w=25u l=1u ng=10 as=5.5p ad=4.75p ps=34.4u pd=28.8u ; ten diode fingers, 100 uA; 1 um long for output resistance
-xm7n fbout_n pbo vdd vdd sg13_lv_pmos w=25u l=1u ng=10 as=5.5p ad=4.75p ps=34.4u pd=28.8u ; matches m7p
+xm5pc out_p ncas2 yp vss sg13_lv_nmos w=60u l=0.5u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u ; cascode for the second-stage gain; twice the mcr density, which leaves m5 about 0.17 V
+xm5nc out_n ncas2 yn vss sg13_lv_nmos w=60u l=0.5u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u ; matches m5pc
+xm7p out_p pbo vdd vdd sg13_lv_pmos w=25u l=1u ng=10 as=5.5p ad=4.75p ps=34.4u pd=28.8u ; ten diode fingers, 100 uA; 1 um long for output resistance
+xm7n out_n pbo vdd vdd sg13_lv_pmos w=25u l=1u ng=10 as=5.5p ad=4.75p ps=34.4u pd=28.8u ; matches m7p
 
 * Miller compensation
 xccp d1p zp cap_cmim w=7.8u l=7.8u ; 92 fF, sets the crossover near 50 MHz with the input gm
-xrzp zp fbout_p vss rppd w=1u l=5.5u ; 1.5 kOhm, above 1/gm5, puts the zero in the left half plane
+xrzp zp out_p vss rppd w=1u l=5.5u ; 1.5 kOhm, above 1/gm5, puts the zero in the left half plane
 xccn d1n zn cap_cmim w=7.8u l=7.8u ; matches ccp
-xrzn zn fbout_n vss rppd w=1u l=5.5u ; matches rzp
+xrzn zn out_n vss rppd w=1u l=5.5u ; matches rzp
 
 * Miller compensation in reset
 * In reset the outputs drive their own inputs through the reset switches, a feedback factor of

@@ -25,7 +25,7 @@ xcmp fine_p fine_n clk cmp_en pre_en cmp vdd 0 ibias_cmp comparator
 xarr left_p left_n fine_p fine_n fbin_ap fbin_an fbout_p fbout_n
 + bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vcm 0 cdac
 
-xota left_p left_n fine_p fine_n fbin_p fbin_n fbout_p fbout_n amp split_off vcm ibias ibias_cmp vdd 0 ota
+xota left_p left_n fine_p fine_n fbin_p fbin_n fbout_p fbout_n fbout_p fbout_n amp split_off vcm ibias ibias_cmp vdd 0 ota
 
 * the front end's estimated wire loads, as in netlist/front_end.spice
 xwire_left_p left_p 0 cparasitic c=3.5f

@@ -46,7 +46,7 @@ xsplit_p split_l split_f split vdd 0 split_off bootstrap_switch
 xsplit_n left_n fine_n split vdd 0 split_off_n bootstrap_switch
 xarray array_l left_n array_f fine_n fbin_p fbin_n fbout_p fbout_n
 + bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vcm 0 cdac
-xamp amp_l left_n amp_f fine_n fbin_p fbin_n fbout_p fbout_n amp split_off vcm
+xamp amp_l left_n amp_f fine_n fbin_p fbin_n fbout_p fbout_n fbout_p fbout_n amp split_off vcm
 + ibias ibias_cmp vdd 0 ota
 xcmp cmp_f fine_n clk cmp_en pre_en cmp vdd 0 ibias_cmp comparator
 

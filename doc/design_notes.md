@@ -137,7 +137,7 @@ fast, and eased the pair headroom at slow to 0.568 V. In the converter's sequenc
 however, the differential output rang in reset and grew to 0.23 V peak to peak, so the
 residues of one level scattered by up to 200 mV and `residue_startup` lost 4 conversions at
 power-up and 3 after the reset. In reset the amplifier has unity feedback through the reset
-switches, a loop that `ota_loops` does not measure. With the old pair the ringing there decays
+switches, a loop that `ota_loops` does not measure (`ota_reset_loops` does since, below). With the old pair the ringing there decays
 from 20 mV to 0.2 mV within 140 ns at fast, so that loop has little margin, and the larger
 pair's gm and gate capacitance took the rest. Reset switches of twice the width rang harder.
 The pair stays at 20 um2. A loop bench of the reset configuration should come before the next
@@ -179,8 +179,8 @@ amplification starts from there and ends high again.
 
 A second Miller capacitor of 600 fF a side now joins Cc through a 2/4 um transmission gate
 while the reset switches are closed. The reset loop then crosses over near 80 MHz with
-72 deg or more in both loops at the locked corners and the crossings (a probe between the
-output stage and fbout, in runs outside CI), the over-range swing comes down at the first
+72 deg or more in both loops at the locked corners and the crossings (first a probe outside
+CI, now the reset loop bench below), the over-range swing comes down at the first
 stage's slew rate without the common-mode dip, and the capacitor's held plate kicks each d1
 at the start of reset towards the state that returns its output to VCM. The amplifying
 state sees only the open gate's junctions. After the over-range conversion the gain reads
@@ -201,6 +201,28 @@ instead of ctrl, with their wells on d1, brought the first conversion after powe
 145 to 49 mV above VCM at typical, but at slow they held d1 off the rail during the
 over-range amplification, the reset kick came out lopsided, and the next conversion's common
 mode read 14 mV. The clamps stay as they were.
+
+**Reset loop never measured.** `ota_loops` breaks the differential loop at the summing nodes
+with the amplifier amplifying, so no bench measured the loop that runs for about 170 ns of
+each 200 ns frame: unity feedback through the reset switches, Cr shared with Cs, and little
+load. Its lack of margin showed only in the converter's sequence, as the larger pair's
+ringing and the cycle after an over-range conversion (above).
+`tb/ota_reset_loops.sp` now measures it. The amplifier's output stage and its Miller networks
+drive ports out_p and out_n, which `front_end` ties to fbout; the bench opens that tie and
+injects voltage and current there (Middlebrook), differentially and in common, so both loops
+pass through the break. On the amplifier of a57c0a1, before the reset Miller capacitor, it
+reads 16.7, 40.8 and 3.9 deg in the differential loop and 33.9, 20.9 and 35.1 deg in the CMFB
+loop at typical, slow and fast, with gain margins down to 1.1 dB (signoff sim on a copy of
+the tree with that amplifier). With the capacitor the rows `ota_pm_main_reset` and
+`ota_pm_cmfb_reset` (55 deg, own rows) read 86.6, 96.0 and 72.1 deg and 86.4, 86.2 and 85.4
+deg, the differential crossover 84, 183 and 77 MHz. At slow the capacitor's path puts its zero
+near 35 MHz: the gate, at mid-rail, reads 6.1 kOhm from the operating point (1.7 and 0.8 kOhm
+at typical and fast) in series with rzp's 1.5 kOhm. Above that zero the loop gain flattens
+and crosses over late with a phase lead, and the gain margin is the smallest, 8.3 dB (11.3
+and 14.2 dB at typical and fast). A gate of twice the width would halve its part; it was not
+tried. The CMFB loop in reset crosses near 4.7 MHz with 17 dB of gain margin or
+more. The bench is a deck of its own so that an operating point of the reset state, which has
+a latched solution at vdd, cannot void `ota_offset` in `ota_loops`' mismatch samples.
 
 ## Bootstrapped switch
 
