@@ -41,10 +41,19 @@ def need(path):
 
 
 def read_rows():
-    rows = []
-    for name in ("signoff/sar_adc.limits.toml", "signoff/sar_adc.toml"):
-        rows += tomllib.loads((ROOT / name).read_text()).get("spec", [])
-    return {row["name"]: row for row in rows}
+    """The locked rows, then the project's own. An own row named after a locked row with a
+    suffix (ota_pm_main_reset after ota_pm_main) is listed right after that row."""
+    locked, own = (tomllib.loads((ROOT / name).read_text()).get("spec", [])
+                   for name in ("signoff/sar_adc.limits.toml", "signoff/sar_adc.toml"))
+    rows = {}
+    for row in locked:
+        rows[row["name"]] = row
+        for extra in own:
+            if extra["name"].startswith(row["name"] + "_"):
+                rows.setdefault(extra["name"], extra)
+    for row in own:
+        rows.setdefault(row["name"], row)
+    return rows
 
 
 def read_values(run):

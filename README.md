@@ -20,7 +20,7 @@ three to amplify and five fine decisions. The code is clip(16 C + F - 8, 0, 1023
 ## Results
 
 Every figure below except the comparator's noise comes from one CI run (`.ci/run` on a
-clean clone of commit ba0dc03), that is `signoff run signoff/sar_adc.toml`. The split
+clean clone of commit 07d3c4c), that is `signoff run signoff/sar_adc.toml`. The split
 array is drawn and extracted (its `layout` key in `signoff/sar_adc.toml`), so every bench
 simulates the extracted array, and the other blocks are schematics with junction areas and
 estimated wire loads, among them the wires between the array's ports and the other blocks
@@ -41,6 +41,8 @@ says so.
 | Amplifier DC gain | 60 dB | 79.5 dB | 81.6 dB | 72.7 dB |  | ota_loops |
 | Phase margin, differential loop | 55 deg | 65.6 deg | 82.0 deg | 58.9 deg |  | ota_loops |
 | Phase margin, CMFB loop | 55 deg | 62.5 deg | 61.8 deg | 57.7 deg |  | ota_loops |
+| Phase margin in reset, differential loop | 55 deg | 86.6 deg | 96.0 deg | 72.1 deg |  | ota_reset_loops |
+| Phase margin in reset, CMFB loop | 55 deg | 86.4 deg | 86.2 deg | 85.4 deg |  | ota_reset_loops |
 | Amplifier offset, sigma | 1.0 mV |  |  |  | 1.07 mV of 10 (unmet) | ota_loops |
 | Amplifier tail margin | 0 mV | 144.0 mV | 33.7 mV | 266.4 mV | 33.9 mV worst of 10 at slow | residue, ota_loops |
 | Comparator offset, sigma | 2.5 mV |  |  |  | 1.48 mV of 10, all within 2.67 mV | comparator_offset |
@@ -74,8 +76,9 @@ capacitance by block is in `doc/design_notes.md` (`topplate_account`).
 
 The differential full scale is 1.370 V (LSB 1.338 mV). The top plate carries extracted
 wiring and switch, amplifier and comparator load, which scale the coarse steps to about
-0.86 of the 1.6 VREF that the capacitor ratios alone would give. The CI run of ba0dc03 took
-about 25 minutes of wall time with nine jobs on eight cores and ended SIGNOFF OPEN, with
+0.86 of the 1.6 VREF that the capacitor ratios alone would give. The CI run of 07d3c4c took
+29 minutes of wall time with nine jobs on eight cores (that of ba0dc03, with the same figures
+but for the reset loop rows, about 25) and ended SIGNOFF OPEN, with
 the amplifier's offset as its one open row (listed in `signoff/pending`); every planted
 fault was caught. In the fast ramp's own parameter runs the model's amplifier, charge and
 memory decks stopped on a too-small time step and ran through on their repeat with Gear
@@ -198,11 +201,13 @@ node are thick oxide, held to the kit's 3.3 V rating by their own rows.
 ![Split array](doc/cdac_layout.png)
 
 Between amplifications the residue amplifier follows itself through its reset switches, a
-feedback factor of one with little load, where Cc alone left 4 to 17 degrees of margin (a
-loop probe between the output stage and fbout, run outside CI at fast and typical). A
-second Miller capacitor (600 fF a side) is switched in while the reset switches are closed,
-which also stops the common-mode cycle between the rails that one over-range conversion
-started at ss, 1.14 V and 85 C (design notes).
+feedback factor of one with little load. `ota_reset_loops` measures both loops in that state,
+broken between the output stage and fbout. With Cc alone it reads 3.9 deg at fast and 16.7 deg
+at typical in the differential loop (signoff sim of the amplifier of a57c0a1 with the ports
+added, outside CI). A second Miller capacitor
+(600 fF a side) is switched in while the reset switches are closed, which brings the reset
+margins to the table's, and also stops the common-mode cycle between the rails that one
+over-range conversion started at ss, 1.14 V and 85 C (design notes).
 
 The amplifier takes the 10 uA bias pin and sources exactly 10 uA into the comparator's
 ibias port. Each bootstrapped switch senses its own gate, so SW1 and SW2 close only after the

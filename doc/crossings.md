@@ -20,8 +20,9 @@ benches, cells and rows are the same as in CI. It is kept out of `signoff/` beca
 every configuration there. `make crossings` runs, for each corner,
 
 ```
-signoff sim crossings/sar_adc.toml switch_ron switch_stress bit_settling comparator ota_loops residue \
-    residue_overrange residue_startup --corner CORNER --samples 0 -j 2 --out build/crossings/CORNER
+signoff sim crossings/sar_adc.toml switch_ron switch_stress bit_settling comparator ota_loops \
+    ota_reset_loops residue residue_overrange residue_startup --corner CORNER --samples 0 -j 2 \
+    --out build/crossings/CORNER
 ```
 
 and then the over-range run at typical (below). Each corner's printout, with every row
@@ -95,9 +96,11 @@ other crossings were not rerun.
 | Pair abs(Vgs) plus tail Vdsat | 600 mV | 586 | 475 | 561 | 584 | 500 |
 | Power | 0.2 mW | 82 uW | 95 uW | 86 uW | 82 uW | 111 uW |
 
-**Residue amplifier loops** (`ota_loops`, operating point and .ac with bench-only DC paths).
-This table was run on the amplifier with its reset Miller capacitor (commit a9b88d6), with the
-residue benches below. The slow column is the CI run of the same commit.
+**Residue amplifier loops** (`ota_loops` amplifying, `ota_reset_loops` in reset, operating
+point and .ac with bench-only DC paths). The amplifying rows were run on the amplifier with
+its reset Miller capacitor (commit a9b88d6), with the residue benches below, and their slow
+column is the CI run of that commit. The reset rows were run on commit 07d3c4c, which only
+adds the ports where the reset bench breaks the loops, and their slow column is its CI run.
 
 | Figure | Row | slow | fast_hot_low | slow_hot_low | slow_mos_fast_passives | fast_mos_slow_passives |
 |---|---|---|---|---|---|---|
@@ -105,6 +108,10 @@ residue benches below. The slow column is the CI run of the same commit.
 | Crossover, differential loop | | 49.9 MHz | 43.1 MHz | 37.9 MHz | 56.0 MHz | 39.7 MHz |
 | Phase margin, differential loop | 55 deg | 82.0 | 60.5 | 70.5 | 77.7 | 62.8 |
 | Phase margin, CMFB loop | 55 deg | 61.8 | 56.8 | 60.4 | 57.4 | 64.3 |
+| Crossover in reset, differential loop | | 183 MHz | 75.9 MHz | 68.6 MHz | 146 MHz | 67.3 MHz |
+| Phase margin in reset, differential loop | 55 deg | 96.0 | 74.2 | 93.7 | 99.5 | 83.7 |
+| Phase margin in reset, CMFB loop | 55 deg | 86.2 | 84.6 | 85.7 | 83.1 | 87.4 |
+| Gain margin in reset, differential loop | | 8.3 dB | 13.8 dB | 10.6 dB | 8.5 dB | 13.2 dB |
 | Pair abs(Vgs) plus tail Vdsat | 0.6 V | 0.586 | 0.469 | 0.565 | 0.586 | 0.470 |
 | Tail saturation margin | | 52.8 mV | 174 mV | 74.5 mV | 52.8 mV | 290 mV |
 | Comparator bias current | 9 to 11 uA | 9.96 | 10.02 | 9.85 | 9.96 | 10.06 |
@@ -207,4 +214,6 @@ the same time. At commit ebd7dd1 the crossing reads 0.247 LSB (CC5 step 327.4 mV
 to 43.1 MHz at the hot crossings and at ff with slow passives, below the 45 MHz that the
 settling budget assumes at slow, yet the residue bench still settles to 0.5 % or better
 there. The CMFB margin is 56.8 to 57.4 deg at fast_hot_low and slow_mos_fast_passives
-(60 deg by design, 55 deg row).
+(60 deg by design, 55 deg row). In reset the differential loop's gain margin is 8.3 and
+8.5 dB at the two cold ss corners, where the reset capacitor's transmission gate is weakest
+and its zero falls below the crossover (design notes); no row holds the gain margin.

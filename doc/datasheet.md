@@ -7,7 +7,7 @@ bootstrapped switch then splits the top plate, the residue amplifier drives the 
 eight times the residue, and a 5-bit fine search with one bit of overlap finishes the code on
 the same comparator. The code is clip(16 C + F - 8, 0, 1023).
 
-Every figure below comes from the `signoff run signoff/sar_adc.toml` of 2026-12-25 13:12 UTC, which ended SIGNOFF OPEN. Transistor figures are simulated with the array
+Every figure below comes from the `signoff run signoff/sar_adc.toml` of 2026-12-25 14:47 UTC, which ended SIGNOFF OPEN. Transistor figures are simulated with the array
 drawn and extracted and the other blocks as schematics with junction areas and estimated
 wire loads. Model figures come from the real-number SystemVerilog model, whose parameters
 are taken from short block runs at the same corner and mismatch sample.
@@ -43,11 +43,16 @@ Monte Carlo sections with fixed seeds.
 | Ramp code error after endpoint fit, transistors, every corner | at most 1.5 | LSB | 0.518 | 0.426 | 0.579 |  | transistors (extracted array, schematic blocks) | met |
 | Ramp code error after endpoint fit, transistors, mismatch samples at typical; the overlap bit must absorb untrimmed offsets | at most 1.5 | LSB |  |  |  | 0.917 worst of 3 | transistors (extracted array, schematic blocks) | met |
 | Residue gain at the end of the 37.5 ns amplification phase, schematic amplifier with the array as load | at least 7.84, at most 8.16 |  | 8.005 | 7.971 | 8.05 |  | transistors (extracted array, schematic blocks) | met |
+| Residue gain over the four conversions that follow a conversion of a 1.0 V differential input (vinp at 1.0 V, vinn at 0 V), far beyond full scale | at least 7.84, at most 8.16 |  | 7.996 | 7.952 | 8.038 |  | transistors (extracted array, schematic blocks) | met |
 | Residue amplifier DC gain | at least 60 | dB | 79.51 | 81.6 | 72.7 |  | transistors (extracted array, schematic blocks) | met |
 | Residue amplifier phase margin, differential loop | at least 55 | deg | 65.61 | 81.99 | 58.93 |  | transistors (extracted array, schematic blocks) | met |
+| Residue amplifier phase margin, differential loop, in reset: unity feedback through the reset switches, Cr shared with Cs, loop broken between the output stage and fbout | at least 55 | deg | 86.56 | 95.98 | 72.14 |  | transistors (extracted array, schematic blocks) | met |
 | Residue amplifier phase margin, common-mode feedback loop | at least 55 | deg | 62.55 | 61.81 | 57.71 |  | transistors (extracted array, schematic blocks) | met |
+| Residue amplifier phase margin, common-mode feedback loop, in reset, at the same break | at least 55 | deg | 86.45 | 86.19 | 85.4 |  | transistors (extracted array, schematic blocks) | met |
 | Power from VDD, VREF and VCM while converting, transistors, typical | at most 3 | mW | 0.5245 |  |  |  | transistors (extracted array, schematic blocks) | met |
 | Largest difference between model and transistor codes on the eight-level ramp | at most 1 | LSB | 0 | 0 | 0 |  | model | met |
+| Largest difference between model and transistor codes on the eight-level ramp, mismatch samples at typical, where the groups and offsets of the model exist only with mismatch | at most 1 | LSB |  |  |  | 1 worst of 3 | model | met |
+| Largest difference between model and transistor codes on four held levels 0.1 to 0.45 LSB from their bin centres, where a model error under half an LSB shows | at most 1 | LSB | 0 | 0 | 0 |  | model | met |
 | SNDR, 4096-point FFT, -1 dBFS input near Nyquist, 5 MS/s, model, every corner with mismatch samples | at least 57 | dB |  |  |  | 57.4 worst of 9 | model | met |
 | SNDR stretch goal, model | at least 59 | dB |  |  |  | 57.4 worst of 9 | model | unmet (stretch) |
 | SFDR stretch goal, model | at least 70 | dB |  |  |  | 65.09 worst of 9 | model | unmet (stretch) |
@@ -56,11 +61,8 @@ Monte Carlo sections with fixed seeds.
 | Worst setup slack of the routed controller at 80 MHz, slow and fast corners, 5% derate | at least 0 | ns | 0.2454 |  |  |  | routed controller | met |
 | Worst hold slack of the routed controller, slow and fast corners, 5% derate | at least 0 | ns | 0.1758 |  |  |  | routed controller | met |
 | Detailed-route violations of the controller | at most 0 |  | 0 |  |  |  | routed controller | met |
-| Residue gain over the four conversions that follow a conversion of a 1.0 V differential input (vinp at 1.0 V, vinn at 0 V), far beyond full scale | at least 7.84, at most 8.16 |  | 7.996 | 7.952 | 8.038 |  | transistors (extracted array, schematic blocks) | met |
 | Output common mode against VCM as SW2 opens, largest of the four conversions that follow the over-range conversion | at most 5 | mV | 1.9 | 2.36 | 2.22 |  | transistors (extracted array, schematic blocks) | met |
 | Differential top plate 5 ns after the sampling edge, input-referred, largest difference between conversions of one held level after a far-low level, itself and a far-high level | at most 0.25 | LSB | 0.00508 | 0.00321 | 0.00979 |  | transistors (extracted array, schematic blocks) | met |
-| Largest difference between model and transistor codes on the eight-level ramp, mismatch samples at typical, where the groups and offsets of the model exist only with mismatch | at most 1 | LSB |  |  |  | 1 worst of 3 | model | met |
-| Largest difference between model and transistor codes on four held levels 0.1 to 0.45 LSB from their bin centres, where a model error under half an LSB shows | at most 1 | LSB | 0 | 0 | 0 |  | model | met |
 | Codes with no hit in the model's code-density ramp (about 63 conversions a code), that is codes with DNL of -1 LSB; DNL and INL are printed beside it | at most 0 |  |  |  |  | 0 worst of 9 | transistors (extracted array, schematic blocks) | met |
 | Conversions from the supply ramp until the output common mode stays within 5 mV of VCM | at most 2 |  | 2 | 2 | 2 |  | transistors (extracted array, schematic blocks) | met |
 | Conversions from the supply ramp until each places the input within 1/4 LSB of the settled conversion and has its output common mode within 5 mV of VCM; the ramp discards two | at most 3 |  | 2 | 2 | 2 |  | transistors (extracted array, schematic blocks) | met |
@@ -186,7 +188,7 @@ symmetrically about the centre, and VCM shields between the left, fine and feedb
 
 | Item | Reason |
 |---|---|
-| sar_adc:spec:ota_offset | sigma 1.07 mV over 10 samples at typ against 1.0 mV; by design 0.91 mV, mostly the input pair (0.49 mV a device) and the loads m3 (0.37 mV a device). Attempts: loads and replica at four times the area with Cr 300 fF and the clamps' wells on their sources (0.92 mV, but the outputs relaxed between the rails at slow and at ss with bcs passives, cmfb_startup 5); loads at twice the area, and a replica at 20 uA (the same relaxation, and 50.7 deg CMFB margin at fast); the input pair at 30 um2 a device (0.91 mV, but the amplifier rang in reset at fast and lost 4 conversions at power-up). The reset loop needs a bench of its own before the next attempt (doc/design_notes.md) |
+| sar_adc:spec:ota_offset | sigma 1.07 mV over 10 samples at typ against 1.0 mV; by design 0.91 mV, mostly the input pair (0.49 mV a device) and the loads m3 (0.37 mV a device). Attempts: loads and replica at four times the area with Cr 300 fF and the clamps' wells on their sources (0.92 mV, but the outputs relaxed between the rails at slow and at ss with bcs passives, cmfb_startup 5); loads at twice the area, and a replica at 20 uA (the same relaxation, and 50.7 deg CMFB margin at fast); the input pair at 30 um2 a device (0.91 mV, but the amplifier rang in reset at fast and lost 4 conversions at power-up). The reset loop that the larger pair upset now has its own bench, ota_reset_loops; no attempt has been run on it yet (doc/design_notes.md) |
 
 ## Changes from the 65 nm design
 

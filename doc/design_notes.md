@@ -206,23 +206,25 @@ mode read 14 mV. The clamps stay as they were.
 with the amplifier amplifying, so no bench measured the loop that runs for about 170 ns of
 each 200 ns frame: unity feedback through the reset switches, Cr shared with Cs, and little
 load. Its lack of margin showed only in the converter's sequence, as the larger pair's
-ringing and the cycle after an over-range conversion (above).
-`tb/ota_reset_loops.sp` now measures it. The amplifier's output stage and its Miller networks
-drive ports out_p and out_n, which `front_end` ties to fbout; the bench opens that tie and
-injects voltage and current there (Middlebrook), differentially and in common, so both loops
-pass through the break. On the amplifier of a57c0a1, before the reset Miller capacitor, it
-reads 16.7, 40.8 and 3.9 deg in the differential loop and 33.9, 20.9 and 35.1 deg in the CMFB
-loop at typical, slow and fast, with gain margins down to 1.1 dB (signoff sim on a copy of
-the tree with that amplifier). With the capacitor the rows `ota_pm_main_reset` and
-`ota_pm_cmfb_reset` (55 deg, own rows) read 86.6, 96.0 and 72.1 deg and 86.4, 86.2 and 85.4
-deg, the differential crossover 84, 183 and 77 MHz. At slow the capacitor's path puts its zero
-near 35 MHz: the gate, at mid-rail, reads 6.1 kOhm from the operating point (1.7 and 0.8 kOhm
-at typical and fast) in series with rzp's 1.5 kOhm. Above that zero the loop gain flattens
-and crosses over late with a phase lead, and the gain margin is the smallest, 8.3 dB (11.3
-and 14.2 dB at typical and fast). A gate of twice the width would halve its part; it was not
-tried. The CMFB loop in reset crosses near 4.7 MHz with 17 dB of gain margin or
-more. The bench is a deck of its own so that an operating point of the reset state, which has
-a latched solution at vdd, cannot void `ota_offset` in `ota_loops`' mismatch samples.
+ringing and the cycle after an over-range conversion (above). `tb/ota_reset_loops.sp` now
+measures it. The amplifier's output stage and its Miller networks drive ports out_p and
+out_n, which `front_end` ties to fbout; the bench opens that tie and injects voltage and
+current there (Middlebrook), differentially and in common, so both loops pass through the
+break. On the amplifier of a57c0a1, before the reset Miller capacitor, it reads 16.7, 40.8
+and 3.9 deg in the differential loop and 33.9, 20.9 and 35.1 deg in the CMFB loop at
+typical, slow and fast, with gain margins down to 1.1 dB (signoff sim on a copy of the tree
+with that amplifier). With the capacitor the rows `ota_pm_main_reset` and `ota_pm_cmfb_reset`
+(55 deg, own rows) read 86.6, 96.0 and 72.1 deg and 86.4, 86.2 and 85.4 deg, the
+differential crossover 84, 183 and 77 MHz (CI run of 07d3c4c), and 74.2 to 99.5 deg and
+83.1 to 87.4 deg at the four crossings (`doc/crossings.md`). At slow the capacitor's path
+puts its zero near 35 MHz: its gate, at mid-rail, reads 6.1 kOhm at the operating point
+(1.7 and 0.8 kOhm at typical and fast, from a probe run of the bench's deck) in series with
+rzp's 1.5 kOhm. Above that zero the loop gain flattens and crosses over late with a phase
+lead, and the gain margin is the smallest, 8.3 dB (11.3 and 14.2 dB at typical and fast).
+A gate of twice the width would halve its part; it was not tried. The CMFB loop in reset
+crosses near 4.7 MHz with 17 dB of gain margin or more. The bench is a deck of its own so
+that an operating point of the reset state, which has a latched solution at vdd, cannot
+void `ota_offset` in `ota_loops`' mismatch samples.
 
 ## Bootstrapped switch
 
