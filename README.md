@@ -204,10 +204,10 @@ Between amplifications the residue amplifier follows itself through its reset sw
 feedback factor of one with little load. `ota_reset_loops` measures both loops in that state,
 broken between the output stage and fbout. With Cc alone it reads 3.9 deg at fast and 16.7 deg
 at typical in the differential loop (signoff sim of the amplifier of a57c0a1 with the ports
-added, outside CI). A second Miller capacitor
-(600 fF a side) is switched in while the reset switches are closed, which brings the reset
-margins to the table's, and also stops the common-mode cycle between the rails that one
-over-range conversion started at ss, 1.14 V and 85 C (design notes).
+added, outside CI). A second Miller capacitor (600 fF a side) is switched in while the reset
+switches are closed, which brings the reset margins to the table's, and also stops the
+common-mode cycle between the rails that one over-range conversion started at ss, 1.14 V and
+85 C (design notes).
 
 The amplifier takes the 10 uA bias pin and sources exactly 10 uA into the comparator's
 ibias port. Each bootstrapped switch senses its own gate, so SW1 and SW2 close only after the
