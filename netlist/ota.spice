@@ -86,10 +86,10 @@ xrzn zn out_n vss rppd w=1u l=5.5u ; matches rzp
 * it kicks d1 the way that brings the outputs back towards VCM.
 xccrp d1p zcp cap_cmim w=20u l=20u ; 600 fF, 6.5 times Cc: the reset loop then crosses near 80 MHz instead of 260
 xsccpn zcp rst zp vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; its resistance adds to rzp, and little charge lands on d1 when it opens
-xsccpp zcp rstb zp vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xsccpp zcp rstb zp vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; twice the NMOS width, for the NMOS's resistance at mid-rail, where the gate sits
 xccrn d1n zcn cap_cmim w=20u l=20u ; matches ccrp
 xsccnn zcn rst zn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; matches sccp
-xsccnp zcn rstb zn vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xsccnp zcn rstb zn vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; matches sccpp
 
 * switched-capacitor CMFB
 * Cr is cleared to VCM on both plates while amplifying and shared with Cs in reset, so Cs

@@ -34,17 +34,10 @@ xarr left_p left_n fine_p fine_n fbin_p fbin_n fbout_p fbout_n
 xota left_p left_n fine_p fine_n fbin_p fbin_n fbout_p fbout_n out_p out_n amp split_off vcm
 + ibias ibias_cmp vdd 0 ota
 
-* the front end's estimated wire loads, as in netlist/front_end.spice
-xwire_left_p left_p 0 cparasitic c=3.5f
-xwire_left_n left_n 0 cparasitic c=3.5f
-xwire_fbin_p fbin_p 0 cparasitic c=3.3f
-xwire_fbin_n fbin_n 0 cparasitic c=3.3f
-xwire_fbout_p fbout_p 0 cparasitic c=3.8f
-xwire_fbout_n fbout_n 0 cparasitic c=3.8f
-xwire_fine_p fine_p vcm cparasitic c=22.6f
-xwire_fine_n fine_n vcm cparasitic c=22.6f
-xwire_cmp_p fine_p 0 cparasitic c=0.7f
-xwire_cmp_n fine_n 0 cparasitic c=0.7f
+* the front end's estimated wire loads, the same file as in netlist/front_end.spice; its
+* vss is ground here
+vgnd vss 0 0
+.include netlist/front_end_wires.spice
 
 * The left nodes track the input in reset; here they sit at VCM. SW1 and SW2 are open, so
 * neither the left nor the fine nodes are in either loop.
@@ -69,6 +62,11 @@ rdcn fbin_n fbout_n 10meg
 rdcsp xota.ctrl fbout_p 20meg
 rdcsn xota.ctrl fbout_n 20meg
 .option rshunt=1e12
+
+* only what the figures below read
+.save v(out_p) v(out_n) v(fbout_p) v(fbout_n) v(fbin_p) v(fbin_n) i(vprbp) i(vprbn)
++ v(xota.ctrl) v(xota.d1p) v(xota.d1n)
++ @n.xota.xmt.nsg13_lv_pmos[vds] @n.xota.xmt.nsg13_lv_pmos[vdss]
 
 .control
 set num_threads=1

@@ -23,7 +23,6 @@ vdiff vd 0 pwl(
 + {7*tconv-120n} {(level6-512)*lsb} {7*tconv-120n+tstep} {(level7-512)*lsb}
 + {8*tconv-120n} {(level7-512)*lsb} {8*tconv-120n+tstep} {(level8-512)*lsb} )
 
-
 * reltol 3e-4: 1e-3 moved the gain by 0.003 at fast against 1e-4, and 3e-4 by 0.001
 .option method=gear reltol=3e-4 klu
 .save v(clk) v(samp) v(split) v(amp) v(vcm)
