@@ -20,7 +20,7 @@ three to amplify and five fine decisions. The code is clip(16 C + F - 8, 0, 1023
 ## Results
 
 Every figure below except the comparator's noise comes from one CI run (`.ci/run` on a
-clean clone of commit 07d3c4c), that is `signoff run signoff/sar_adc.toml`. The split
+clean clone of commit d55cfae), that is `signoff run signoff/sar_adc.toml`. The split
 array is drawn and extracted (its `layout` key in `signoff/sar_adc.toml`), so every bench
 simulates the extracted array, and the other blocks are schematics with junction areas and
 estimated wire loads, among them the wires between the array's ports and the other blocks
@@ -76,9 +76,9 @@ capacitance by block is in `doc/design_notes.md` (`topplate_account`).
 
 The differential full scale is 1.370 V (LSB 1.338 mV). The top plate carries extracted
 wiring and switch, amplifier and comparator load, which scale the coarse steps to about
-0.86 of the 1.6 VREF that the capacitor ratios alone would give. The CI run of 07d3c4c took
-29 minutes of wall time with nine jobs on eight cores (that of ba0dc03, with the same figures
-but for the reset loop rows, about 25) and ended SIGNOFF OPEN, with
+0.86 of the 1.6 VREF that the capacitor ratios alone would give. The CI run of d55cfae took
+26 minutes of wall time with nine jobs on eight cores (those of 07d3c4c and ba0dc03, with the
+same figures but for the reset loop rows, 29 and 25) and ended SIGNOFF OPEN, with
 the amplifier's offset as its one open row (listed in `signoff/pending`); every planted
 fault was caught. In the fast ramp's own parameter runs the model's amplifier, charge and
 memory decks stopped on a too-small time step and ran through on their repeat with Gear

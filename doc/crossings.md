@@ -99,8 +99,9 @@ other crossings were not rerun.
 **Residue amplifier loops** (`ota_loops` amplifying, `ota_reset_loops` in reset, operating
 point and .ac with bench-only DC paths). The amplifying rows were run on the amplifier with
 its reset Miller capacitor (commit a9b88d6), with the residue benches below, and their slow
-column is the CI run of that commit. The reset rows were run on commit 07d3c4c, which only
-adds the ports where the reset bench breaks the loops, and their slow column is its CI run.
+column is the CI run of that commit. The reset rows were run on commit d55cfae, whose
+amplifier differs from it only in the ports where the reset bench breaks the loops, and their
+slow column is its CI run.
 
 | Figure | Row | slow | fast_hot_low | slow_hot_low | slow_mos_fast_passives | fast_mos_slow_passives |
 |---|---|---|---|---|---|---|
@@ -108,7 +109,7 @@ adds the ports where the reset bench breaks the loops, and their slow column is 
 | Crossover, differential loop | | 49.9 MHz | 43.1 MHz | 37.9 MHz | 56.0 MHz | 39.7 MHz |
 | Phase margin, differential loop | 55 deg | 82.0 | 60.5 | 70.5 | 77.7 | 62.8 |
 | Phase margin, CMFB loop | 55 deg | 61.8 | 56.8 | 60.4 | 57.4 | 64.3 |
-| Crossover in reset, differential loop | | 183 MHz | 75.9 MHz | 68.6 MHz | 146 MHz | 67.3 MHz |
+| Crossover in reset, differential loop | | 183 MHz | 75.9 MHz | 68.5 MHz | 146 MHz | 67.3 MHz |
 | Phase margin in reset, differential loop | 55 deg | 96.0 | 74.2 | 93.7 | 99.5 | 83.7 |
 | Phase margin in reset, CMFB loop | 55 deg | 86.2 | 84.6 | 85.7 | 83.1 | 87.4 |
 | Gain margin in reset, differential loop | | 8.3 dB | 13.8 dB | 10.6 dB | 8.5 dB | 13.2 dB |

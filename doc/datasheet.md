@@ -7,7 +7,7 @@ bootstrapped switch then splits the top plate, the residue amplifier drives the 
 eight times the residue, and a 5-bit fine search with one bit of overlap finishes the code on
 the same comparator. The code is clip(16 C + F - 8, 0, 1023).
 
-Every figure below comes from the `signoff run signoff/sar_adc.toml` of 2026-12-25 14:47 UTC, which ended SIGNOFF OPEN. Transistor figures are simulated with the array
+Every figure below comes from the `signoff run signoff/sar_adc.toml` of 2026-12-25 15:21 UTC, which ended SIGNOFF OPEN. Transistor figures are simulated with the array
 drawn and extracted and the other blocks as schematics with junction areas and estimated
 wire loads. Model figures come from the real-number SystemVerilog model, whose parameters
 are taken from short block runs at the same corner and mismatch sample.
@@ -46,7 +46,7 @@ Monte Carlo sections with fixed seeds.
 | Residue gain over the four conversions that follow a conversion of a 1.0 V differential input (vinp at 1.0 V, vinn at 0 V), far beyond full scale | at least 7.84, at most 8.16 |  | 7.996 | 7.952 | 8.038 |  | transistors (extracted array, schematic blocks) | met |
 | Residue amplifier DC gain | at least 60 | dB | 79.51 | 81.6 | 72.7 |  | transistors (extracted array, schematic blocks) | met |
 | Residue amplifier phase margin, differential loop | at least 55 | deg | 65.61 | 81.99 | 58.93 |  | transistors (extracted array, schematic blocks) | met |
-| Residue amplifier phase margin, differential loop, in reset: unity feedback through the reset switches, Cr shared with Cs, loop broken between the output stage and fbout | at least 55 | deg | 86.56 | 95.98 | 72.14 |  | transistors (extracted array, schematic blocks) | met |
+| Residue amplifier phase margin, differential loop, in reset: unity feedback through the reset switches, Cr shared with Cs, loop broken between the output stage and fbout | at least 55 | deg | 86.57 | 95.98 | 72.14 |  | transistors (extracted array, schematic blocks) | met |
 | Residue amplifier phase margin, common-mode feedback loop | at least 55 | deg | 62.55 | 61.81 | 57.71 |  | transistors (extracted array, schematic blocks) | met |
 | Residue amplifier phase margin, common-mode feedback loop, in reset, at the same break | at least 55 | deg | 86.45 | 86.19 | 85.4 |  | transistors (extracted array, schematic blocks) | met |
 | Power from VDD, VREF and VCM while converting, transistors, typical | at most 3 | mW | 0.5245 |  |  |  | transistors (extracted array, schematic blocks) | met |

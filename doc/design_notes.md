@@ -215,7 +215,7 @@ and 3.9 deg in the differential loop and 33.9, 20.9 and 35.1 deg in the CMFB loo
 typical, slow and fast, with gain margins down to 1.1 dB (signoff sim on a copy of the tree
 with that amplifier). With the capacitor the rows `ota_pm_main_reset` and `ota_pm_cmfb_reset`
 (55 deg, own rows) read 86.6, 96.0 and 72.1 deg and 86.4, 86.2 and 85.4 deg, the
-differential crossover 84, 183 and 77 MHz (CI run of 07d3c4c), and 74.2 to 99.5 deg and
+differential crossover 84, 183 and 77 MHz (CI run of d55cfae), and 74.2 to 99.5 deg and
 83.1 to 87.4 deg at the four crossings (`doc/crossings.md`). At slow the capacitor's path
 puts its zero near 35 MHz: its gate, at mid-rail, reads 6.1 kOhm at the operating point
 (1.7 and 0.8 kOhm at typical and fast, from a probe run of the bench's deck) in series with
